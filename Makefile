@@ -1,8 +1,10 @@
+SHELL := /bin/bash
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc
 
-.PHONY: all netlist test signoff clean
+.PHONY: all netlist test signoff check clean
 
 all: netlist
 
@@ -12,6 +14,31 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@test -s $@
+
+# the project's own tests
+test:
+	tclsh tests/all.tcl
+
+# the rail's sign-off run
+signoff: netlist
+	signoff run signoff/rail.toml
+
+# what CI runs: netlists, own tests, then every sign-off configuration
+check: netlist
+	@start=$$(date +%s); status=0; mkdir -p build; \
+	tclsh tests/all.tcl | tee build/tests.log; \
+	test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
+	  test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	done; \
+	echo; echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'; \
+	echo; echo "CI took $$(( $$(date +%s) - start )) s"; \
+	echo "own tests: $$(tail -n 1 build/tests.log)"; \
+	for config in $(CONFIGS); do \
+	  echo "$$(basename $$config .toml): $$(tail -n 1 build/$$(basename $$config .toml).signoff.log)"; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
