@@ -12,19 +12,20 @@ ren en_src en 1k
 
 xrail vdd 0 en clk refn vout rail
 cload vout 0 20p
-iload vout 0 {iload}
+iload vout 0 PWL(0 0 1u 0 1.1u {iload})
 
 .tran 0.5n 16u
-.meas tran vout_minus_vdd avg par('v(vout)-v(vdd)') from=15.95u to=16u
-.meas tran ripple_v pp v(vout) from=15u to=16u
-.meas tran ripple_mv param='ripple_v*1000'
-.meas tran idd_avg avg i(vdd) from=15u to=16u
-.meas tran idd_ua param='-idd_avg*1e6'
-
 .control
 set wr_singlescale
 set wr_vecnames
 run
+let vdiff = v(vout) - v(vdd)
+meas tran vout_minus_vdd avg vdiff from=15.95u to=16u
+meas tran ripple_v pp v(vout) from=15u to=16u
+meas tran idd_avg avg i(vdd) from=15u to=16u
+let ripple_mv = ripple_v * 1000
+let idd_ua = -idd_avg * 1e6
+print ripple_mv idd_ua
 wrdata startup.txt v(vout)-v(vdd)
 .endc
 

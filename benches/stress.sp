@@ -19,7 +19,7 @@ iload vout 0 {iload}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata stress.txt all
+wrdata stress.txt allv
 .endc
 
 .end

@@ -3,7 +3,7 @@ package provide measure 1.0
 
 namespace eval measure {
     namespace export read_header read_table column times unzip period_average \
-        settling_time band_crossings peak_to_peak read_netlist flatten_devices \
+        settling_time band_crossings overshoot_pct peak_to_peak read_netlist flatten_devices \
         device_columns largest_gate_voltage largest_cap_voltage report
 
     variable mos_models {
@@ -357,6 +357,23 @@ proc measure::band_crossings {times values final band start} {
         set side $here
     }
     return $count
+}
+
+# overshoot of a step response, in percent of the step; 0 for a monotonic one
+
+proc measure::overshoot_pct {times values initial final start} {
+    CheckSeries $times $values
+    Number initial $initial
+    Number final $final
+    Number start $start
+    set step [expr {$final - $initial}]
+    if {$step == 0} {
+        error "the step from $initial to $final is zero"
+    }
+    lassign [After $times $values $start] window_times window_values
+    set sorted [lsort -real $window_values]
+    set peak [expr {$step > 0 ? [lindex $sorted end] : [lindex $sorted 0]}]
+    return [expr {max(0.0, 100.0 * ($peak - $final) / $step)}]
 }
 
 # ripple

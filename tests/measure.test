@@ -284,6 +284,61 @@ test settle-2.3 {a zero band fails} -body {
 
 # band crossings
 
+# second-order step from 2.5 to 2.55 at 1 us, damping 0.5: overshoot exp(-pi z / sqrt(1 - z^2)) = 16.3 %
+proc damped_step {initial final zeta} {
+    set times [uneven_times 0 10e-6 4000]
+    set values {}
+    set omega [expr {2 * 3.141592653589793 * 1e6}]
+    set root [expr {sqrt(1 - $zeta * $zeta)}]
+    foreach time $times {
+        if {$time < 1e-6} {
+            lappend values $initial
+            continue
+        }
+        set t [expr {$time - 1e-6}]
+        set decay [expr {exp(-$zeta * $omega * $t)}]
+        set shape [expr {1 - $decay * (cos($omega * $root * $t) + $zeta / $root * sin($omega * $root * $t))}]
+        lappend values [expr {$initial + ($final - $initial) * $shape}]
+    }
+    return [list $times $values]
+}
+
+test overshoot-1.1 {damping 0.5 gives 16.3 percent} -body {
+    lassign [damped_step 2.5 2.55 0.5] times values
+    format %.1f [measure::overshoot_pct $times $values 2.5 2.55 1e-6]
+} -result 16.3
+
+test overshoot-1.2 {a falling step is measured below its final value} -body {
+    lassign [damped_step 2.55 2.5 0.5] times values
+    format %.1f [measure::overshoot_pct $times $values 2.55 2.5 1e-6]
+} -result 16.3
+
+test overshoot-1.3 {damping 0.7 gives 4.6 percent, not the 16.3 of 0.5} -body {
+    lassign [damped_step 2.5 2.55 0.7] times values
+    format %.1f [measure::overshoot_pct $times $values 2.5 2.55 1e-6]
+} -result 4.6
+
+test overshoot-1.4 {a monotonic approach has none} -body {
+    lassign [exponential 2.5 2.55 -0.05 0.3e-6 1e-6] times values
+    measure::overshoot_pct $times $values 2.5 2.55 1e-6
+} -result 0.0
+
+test overshoot-1.5 {an undershoot before the start is not counted} -body {
+    measure::overshoot_pct {0 1 2 3 4} {3.0 2.0 2.1 2.0 2.0} 2.0 2.5 1.5
+} -result 0.0
+
+test overshoot-2.1 {a zero step fails} -body {
+    measure::overshoot_pct {0 1 2} {1 1 1} 1.0 1.0 0
+} -returnCodes error -match glob -result {*zero*}
+
+test overshoot-2.2 {a garbled final value fails} -body {
+    measure::overshoot_pct {0 1 2} {1 1 1} 1.0 abc 0
+} -returnCodes error -match glob -result *
+
+test overshoot-2.3 {no data after the start fails} -body {
+    measure::overshoot_pct {0 1 2} {1 2 2} 1.0 2.0 5
+} -returnCodes error -match glob -result {*no data*}
+
 test crossings-1.1 {a monotonic approach crosses nothing} -body {
     lassign [exponential 2.0 2.5 -0.5 0.3e-6 1e-6] times values
     measure::band_crossings $times $values 2.5 0.03 1e-6
