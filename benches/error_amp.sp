@@ -1,0 +1,61 @@
+error_amp: polarity, low-frequency gain, offset, supply current and output range
+
+.param vdd=3.3
+.param vamp_above=1.0
+
+* supplies
+vdd vdd 0 {vdd}
+vamp vamp 0 {vdd+vamp_above}
+
+* enable falls at 5 us
+ven ensrc 0 pulse({vdd} 0 5u 1n 1n 1 2)
+ren ensrc en 1k
+
+* INP ties to VDD in the rail, INN sees the divider at X (Rsense || Rref)
+vinp inpsrc 0 {vdd}
+rinp inpsrc inp 1k
+vinn innbase 0 {vdd}
+vdelta innsrc innbase -100m
+rinn innsrc inn 167k
+
+xamp vamp 0 inp inn out en error_amp
+
+* pass device gate and its share of wiring as the load
+xpass drain out 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
++ nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
+rdrain vdd drain 10k
+cload out 0 0.1p
+
+.control
+set num_threads=1
+save v(out) v(inp) v(inn) i(vamp)
+
+* supply current with OUT at its upper limit, then 7 us after EN falls (the bias node recharges through R1 for a few microseconds)
+tran 10n 12u
+meas tran iamp_on avg i(vamp) from=4u to=5u
+meas tran out_high_v find v(out) at=5u
+meas tran iamp_off avg i(vamp) from=11u to=12u
+let idle_ua = -1e6*iamp_off
+let iamp_ua = -1e6*iamp_on
+echo "idle_ua = $&idle_ua"
+echo "iamp_ua = $&iamp_ua"
+echo "out_high_v = $&out_high_v"
+
+* transfer curve around balance, EN high
+dc vdelta -30m 30m 10u
+let vin = v(inn) - v(inp)
+meas dc vin_upper find vin when v(out)=1.2
+meas dc vin_lower find vin when v(out)=0.8
+meas dc offset_v find vin when v(out)=1.0
+meas dc out_low_v min v(out)
+let slope = 0.4/(vin_lower - vin_upper)
+let polarity = slope/abs(slope)
+let gain_db = 20*log10(abs(slope))
+let offset_mv = 1e3*offset_v
+echo "polarity = $&polarity"
+echo "gain_db = $&gain_db"
+echo "offset_mv = $&offset_mv"
+echo "out_low_v = $&out_low_v"
+.endc
+
+.end
