@@ -18,6 +18,8 @@ vinn innbase 0 {vdd}
 vdelta innsrc innbase -100m
 rinn innsrc inn 167k
 
+* INN 100 mV low holds OUT at its clamp through the transient
+
 xamp vamp 0 inp inn out en error_amp
 
 * pass device gate and its share of wiring as the load
@@ -30,18 +32,20 @@ cload out 0 0.1p
 set num_threads=1
 save v(out) v(inp) v(inn) i(vamp)
 
-* supply current with OUT at its upper limit, then 7 us after EN falls (the bias node recharges through R1 for a few microseconds)
+* supply current, enabled and disabled
+* The disabled current is read 7 us after EN falls, because BN only reaches VAMP through R1 after a few microseconds.
 tran 10n 12u
 meas tran iamp_on avg i(vamp) from=4u to=5u
 meas tran out_high_v find v(out) at=5u
 meas tran iamp_off avg i(vamp) from=11u to=12u
-let idle_ua = -1e6*iamp_off
+let off_ua = -1e6*iamp_off
 let iamp_ua = -1e6*iamp_on
-echo "idle_ua = $&idle_ua"
+echo "off_ua = $&off_ua"
 echo "iamp_ua = $&iamp_ua"
 echo "out_high_v = $&out_high_v"
 
 * transfer curve around balance, EN high
+* The gain is the slope over OUT = 0.8 to 1.2 V, where the pass device sits in regulation.
 dc vdelta -30m 30m 10u
 let vin = v(inn) - v(inp)
 meas dc vin_upper find vin when v(out)=1.2

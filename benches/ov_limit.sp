@@ -3,12 +3,13 @@ ov_limit: trip point on a slow ramp of X and delay after a step of X
 .param vdd=3.3
 .param vamp_above=1.0
 
+* supplies and enable
 vdd vdd 0 {vdd}
 vamp vamp 0 {vdd+vamp_above}
 ven ensrc 0 {vdd}
 ren ensrc en 1k
 
-* the amplifier pushes GATE up against the limiter, as at start-up
+* the amplifier drives GATE up against the limiter, its worst case
 vinp inpsrc 0 {vdd}
 rinp inpsrc inp 1k
 vinn innsrc 0 {vdd-20m}
