@@ -180,8 +180,8 @@ C {lab_pin.sym} 80 -160 0 0 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 -130 0 1 {name=l35 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 120 -160 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 -160 0 0 {name=M10
-L=4
-W=1
+L=3
+W=0.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -199,8 +199,8 @@ C {lab_pin.sym} 680 -130 0 1 {name=l39 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 680 -160 0 1 {name=l40 sig_type=std_logic lab=VAMP}
 T {long load for matching} 700 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1220 -160 0 0 {name=M11
-L=4
-W=1
+L=3
+W=0.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
