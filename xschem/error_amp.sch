@@ -63,7 +63,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1780 -600 0 0 {name=M3
 L=4
 W=2
 nf=1
-mult=2
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -77,7 +77,7 @@ C {lab_pin.sym} 1800 -630 0 1 {name=l12 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1760 -600 0 0 {name=l13 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 1800 -570 0 1 {name=l14 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 1800 -600 0 1 {name=l15 sig_type=std_logic lab=VSS}
-T {tail, two units} 1820 -560 0 0 0.2 0.2 {}
+T {tail, eight units: 4 uA for a 2 V/us slew into Cc} 1820 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -380 0 0 {name=M4
 L=0.5
 W=1
@@ -112,7 +112,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 680 -410 0 1 {name=l20 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 640 -380 0 0 {name=l21 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 680 -350 0 1 {name=l22 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 680 -350 0 1 {name=l22 sig_type=std_logic lab=SA}
 C {lab_pin.sym} 680 -380 0 1 {name=l23 sig_type=std_logic lab=VSS}
 T {weak inversion, offset sigma about 2.3 mV} 700 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1220 -380 0 0 {name=M6
@@ -131,7 +131,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1240 -410 0 1 {name=l24 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 1200 -380 0 0 {name=l25 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 1240 -350 0 1 {name=l26 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1240 -350 0 1 {name=l26 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 1240 -380 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1780 -380 0 0 {name=M7
 L=8
@@ -191,7 +191,7 @@ C {lab_pin.sym} 680 -160 0 1 {name=l39 sig_type=std_logic lab=VAMP}
 T {off with EN low, as BN then rises to VAMP} 700 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1220 -160 0 0 {name=M9
 L=1
-W=8
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -358,18 +358,18 @@ C {lab_pin.sym} 1240 280 0 1 {name=l75 sig_type=std_logic lab=VAMP}
 T {lifts N1, so Cc does not wind up} 1260 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1780 280 0 0 {name=R2
 W=1
-L=456
+L=1040
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1780 250 0 0 {name=l76 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1780 310 0 0 {name=l77 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 1760 280 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {Rz about 150 kOhm} 1820 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 500 0 0 {name=C1 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+T {Rz 340 kOhm: gm1 x Rz about 1.35} 1820 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 500 0 0 {name=C1 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 470 0 0 {name=l79 sig_type=std_logic lab=NZ}
-C {lab_pin.sym} 100 530 0 0 {name=l80 sig_type=std_logic lab=OUT}
-T {Cc about 2.9 pF, bottom plate on OUT} 140 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 530 0 0 {name=l80 sig_type=std_logic lab=VAMP}
+T {Cc 1.9 pF to VAMP: integrator, zero near 250 kHz with Rz} 140 540 0 0 0.2 0.2 {}
 C {capa.sym} 660 500 0 0 {name=C2
 m=1
 value=5f
@@ -386,3 +386,13 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 1220 470 0 0 {name=l83 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1220 530 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {wire load} 1260 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 -250 0 0 {name=RDA W=1 L=720 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 500 -280 0 1 {name=l_RDA_p lab=SA}
+C {lab_pin.sym} 500 -220 0 1 {name=l_RDA_m lab=TAIL}
+C {lab_pin.sym} 480 -250 0 0 {name=l_RDA_b lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1400 -250 0 0 {name=RDB W=1 L=720 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 -280 0 1 {name=l_RDB_p lab=SB}
+C {lab_pin.sym} 1400 -220 0 1 {name=l_RDB_m lab=TAIL}
+C {lab_pin.sym} 1380 -250 0 0 {name=l_RDB_b lab=VSS}
+T {source degeneration, 230 kOhm each} 520 -200 0 0 0.2 0.2 {}
+T {gm1 falls to about 4 uS at 4 uA, for slew} 520 -180 0 0 0.2 0.2 {}

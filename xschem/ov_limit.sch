@@ -343,7 +343,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 680 250 0 1 {name=l69 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 640 280 0 0 {name=l70 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 680 310 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 310 0 1 {name=l71 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 680 280 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {near 1 mA at 1.5 V} 700 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1220 280 0 0 {name=M19
@@ -435,3 +435,11 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 1780 470 0 0 {name=l91 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1780 530 0 0 {name=l92 sig_type=std_logic lab=VSS}
 T {wire load} 1820 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 500 0 0 {name=MDN L=1 W=40 nf=4 model=nfet_g5v0d10v5
+}
+C {lab_pin.sym} 3020 470 0 1 {name=l_MDN_d lab=DN}
+C {lab_pin.sym} 2980 500 0 0 {name=l_MDN_g lab=DN}
+C {lab_pin.sym} 3020 530 0 1 {name=l_MDN_s lab=VSS}
+C {lab_pin.sym} 3020 500 0 1 {name=l_MDN_b lab=VSS}
+T {pulls GATE only to one pass-device VGS, near its operating point} 3040 470 0 0 0.2 0.2 {}
+T {so the loop resumes from there after a trip} 3040 490 0 0 0.2 0.2 {}

@@ -10,8 +10,8 @@ C {iopin.sym} -600 -240 0 0 {name=p3 lab=GNDCP}
 C {ipin.sym} -600 -210 0 0 {name=p4 lab=GATE}
 C {ipin.sym} -600 -180 0 0 {name=p5 lab=EN}
 C {ipin.sym} -600 -150 0 0 {name=p6 lab=ENB}
-T {start-up pull-up: on for about 2 us after EN rises, then the amplifier holds GATE} -600 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 0 0 0 {name=MPASS L=1 W=40 nf=4 model=nfet_g5v0d10v5
+T {GATE is the diode of a 1:20 replica; the amplifier and the start-up pull-up feed it current} -600 -400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 0 0 0 {name=MPASS L=1 W=40 nf=20 model=nfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
@@ -19,8 +19,8 @@ C {lab_pin.sym} 420 -30 0 1 {name=l_MPASS_d lab=GNDCP}
 C {lab_pin.sym} 380 0 0 0 {name=l_MPASS_g lab=GATE}
 C {lab_pin.sym} 420 30 0 1 {name=l_MPASS_s lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l_MPASS_b lab=VSS}
-T {pass device: 0.6 mA at GNDCP = 0.3 V, ss_cold} 430 -50 0 0 0.2 0.2 {}
-T {L=1 for output resistance} 430 -30 0 0 0.2 0.2 {}
+T {pass device, 20 fingers of 2 um: mirrors the replica 20:1} 430 -50 0 0 0.2 0.2 {}
+T {0.6 mA at GNDCP = 0.3 V, ss_cold} 430 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -100 0 0 {name=MPU L=20 W=0.42 nf=1 model=pfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -30,7 +30,7 @@ C {lab_pin.sym} 180 -100 0 0 {name=l_MPU_g lab=PUB}
 C {lab_pin.sym} 220 -70 0 1 {name=l_MPU_d lab=GATE}
 C {lab_pin.sym} 220 -100 0 1 {name=l_MPU_b lab=VDD}
 T {pull-up, 10 units of 1.6 uA} 240 -160 0 0 0.2 0.2 {}
-T {lifts GATE and the Miller capacitor in 0.3 us} 240 -140 0 0 0.2 0.2 {}
+T {320 uA of pass current for about 2 us after EN rises} 240 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 0 0 0 {name=MT1 L=20 W=0.42 nf=1 model=pfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -112,14 +112,10 @@ C {lab_pin.sym} 380 200 0 0 {name=l_MOFF_g lab=ENB}
 C {lab_pin.sym} 420 230 0 1 {name=l_MOFF_s lab=VSS}
 C {lab_pin.sym} 420 200 0 1 {name=l_MOFF_b lab=VSS}
 T {pass gate held low with EN low} 430 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=CDEC model=cap_mim_m3_1 W=50 L=50 MF=4 spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 1 {name=l_CDEC_t lab=VDD}
-C {lab_pin.sym} 700 30 0 1 {name=l_CDEC_b lab=GNDCP}
-T {20 pF GNDCP decoupling: second plant pole near 6 MHz} 720 -10 0 0 0.2 0.2 {}
-C {capa.sym} 500 400 0 0 {name=CG m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 500 370 0 1 {name=l_CG_p lab=GATE}
-C {lab_pin.sym} 500 430 0 1 {name=l_CG_m lab=VSS}
-C {capa.sym} 700 400 0 0 {name=CGND m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 700 370 0 1 {name=l_CGND_p lab=GNDCP}
-C {lab_pin.sym} 700 430 0 1 {name=l_CGND_m lab=VSS}
-T {wire loads} 520 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 300 0 0 {name=MREP L=1 W=2 nf=1 model=nfet_g5v0d10v5
+}
+C {lab_pin.sym} 620 270 0 1 {name=l_MREP_d lab=GATE}
+C {lab_pin.sym} 580 300 0 0 {name=l_MREP_g lab=GATE}
+C {lab_pin.sym} 620 330 0 1 {name=l_MREP_s lab=VSS}
+C {lab_pin.sym} 620 300 0 1 {name=l_MREP_b lab=VSS}
+T {replica, one 2 um finger of the pass device} 630 270 0 0 0.2 0.2 {}
