@@ -22,11 +22,11 @@ rinn innsrc inn 167k
 
 xamp vamp 0 inp inn out en error_amp
 
-* pass device gate and its share of wiring as the load
-xpass drain out 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-+ nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
-rdrain vdd drain 10k
-cload out 0 0.1p
+* next stage: pass_stage, whose GATE is the diode of the pass replica
+vgndcp gndsrc 0 {vdd}
+rgndcp gndsrc gndcp 1k
+venb enb 0 0
+xload vdd 0 gndcp out en enb pass_stage
 
 .control
 set num_threads=1
@@ -45,14 +45,14 @@ echo "iamp_ua = $&iamp_ua"
 echo "out_high_v = $&out_high_v"
 
 * transfer curve around balance, EN high
-* The gain is the slope over OUT = 0.8 to 1.2 V, where the pass device sits in regulation.
+* The gain is the slope over OUT = 0.95 to 1.1 V, where the pass device carries 0.1 to 0.6 mA.
 dc vdelta -30m 30m 10u
 let vin = v(inn) - v(inp)
-meas dc vin_upper find vin when v(out)=1.2
-meas dc vin_lower find vin when v(out)=0.8
-meas dc offset_v find vin when v(out)=1.0
+meas dc vin_upper find vin when v(out)=1.1
+meas dc vin_lower find vin when v(out)=0.95
+meas dc offset_v find vin when v(out)=1.02
 meas dc out_low_v min v(out)
-let slope = 0.4/(vin_lower - vin_upper)
+let slope = 0.15/(vin_lower - vin_upper)
 let polarity = slope/abs(slope)
 let gain_db = 20*log10(abs(slope))
 let offset_mv = 1e3*offset_v

@@ -77,7 +77,7 @@ C {lab_pin.sym} 1800 -630 0 1 {name=l12 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1760 -600 0 0 {name=l13 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 1800 -570 0 1 {name=l14 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 1800 -600 0 1 {name=l15 sig_type=std_logic lab=VSS}
-T {tail, eight units: 4 uA for a 2 V/us slew into Cc} 1820 -560 0 0 0.2 0.2 {}
+T {tail, eight units: 4 uA, 2 V/us into Cc} 1820 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -380 0 0 {name=M4
 L=0.5
 W=1
@@ -207,7 +207,7 @@ C {lab_pin.sym} 1240 -190 0 1 {name=l40 sig_type=std_logic lab=S9}
 C {lab_pin.sym} 1200 -160 0 0 {name=l41 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1240 -130 0 1 {name=l42 sig_type=std_logic lab=N9}
 C {lab_pin.sym} 1240 -160 0 1 {name=l43 sig_type=std_logic lab=VAMP}
-T {about 30 uS at 2 uA against the pass gate} 1260 -120 0 0 0.2 0.2 {}
+T {output current into the pass replica, up to about 60 uA} 1260 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 1780 -160 0 0 {name=M10
 L=1
 W=4
@@ -245,7 +245,7 @@ C {lab_pin.sym} 120 30 0 1 {name=l48 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 80 60 0 0 {name=l49 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 120 90 0 1 {name=l50 sig_type=std_logic lab=S11}
 C {lab_pin.sym} 120 60 0 1 {name=l51 sig_type=std_logic lab=VSS}
-T {sink, four units, beats the pull-up} 140 100 0 0 0.2 0.2 {}
+T {sink, four units: the pass turns fully off} 140 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 60 0 0 {name=M12
 L=0.5
 W=2
@@ -365,11 +365,11 @@ mult=1}
 C {lab_pin.sym} 1780 250 0 0 {name=l76 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1780 310 0 0 {name=l77 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 1760 280 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {Rz 340 kOhm: gm1 x Rz about 1.35} 1820 320 0 0 0.2 0.2 {}
+T {Rz 340 kOhm: zero near 250 kHz} 1820 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 500 0 0 {name=C1 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 470 0 0 {name=l79 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 100 530 0 0 {name=l80 sig_type=std_logic lab=VAMP}
-T {Cc 1.9 pF to VAMP: integrator, zero near 250 kHz with Rz} 140 540 0 0 0.2 0.2 {}
+T {Cc 1.9 pF to VAMP: the integrator} 140 540 0 0 0.2 0.2 {}
 C {capa.sym} 660 500 0 0 {name=C2
 m=1
 value=5f

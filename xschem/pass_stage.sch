@@ -10,7 +10,7 @@ C {iopin.sym} -600 -240 0 0 {name=p3 lab=GNDCP}
 C {ipin.sym} -600 -210 0 0 {name=p4 lab=GATE}
 C {ipin.sym} -600 -180 0 0 {name=p5 lab=EN}
 C {ipin.sym} -600 -150 0 0 {name=p6 lab=ENB}
-T {GATE is the diode of a 1:20 replica; the amplifier and the start-up pull-up feed it current} -600 -400 0 0 0.3 0.3 {}
+T {GATE is the diode of a 1:20 replica, fed by the amplifier and the start-up pull-up} -600 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 0 0 0 {name=MPASS L=1 W=40 nf=20 model=nfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
