@@ -365,11 +365,11 @@ mult=1}
 C {lab_pin.sym} 1780 250 0 0 {name=l76 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1780 310 0 0 {name=l77 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 1760 280 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {Rz 340 kOhm: zero near 250 kHz} 1820 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 500 0 0 {name=C1 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+T {Rz 340 kOhm: zero near 120 kHz} 1820 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 500 0 0 {name=C1 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 470 0 0 {name=l79 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 100 530 0 0 {name=l80 sig_type=std_logic lab=VAMP}
-T {Cc 1.9 pF to VAMP: the integrator} 140 540 0 0 0.2 0.2 {}
+T {Cc 3.9 pF to VAMP: the integrator} 140 540 0 0 0.2 0.2 {}
 C {capa.sym} 660 500 0 0 {name=C2
 m=1
 value=5f

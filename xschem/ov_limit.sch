@@ -11,45 +11,8 @@ C {ipin.sym} -200 -520 0 0 {name=p3 lab=X}
 C {iopin.sym} -200 -480 0 0 {name=p4 lab=VDD}
 C {opin.sym} -200 -440 0 0 {name=p5 lab=GATE}
 C {ipin.sym} -200 -400 0 0 {name=p6 lab=EN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -600 0 0 {name=M1
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 120 -630 0 1 {name=l1 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 80 -600 0 0 {name=l2 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 120 -570 0 1 {name=l3 sig_type=std_logic lab=R1}
-C {lab_pin.sym} 120 -600 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {reference, L=60 in three, 1.6 uA at tt} 140 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 -600 0 0 {name=M2
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 680 -630 0 1 {name=l5 sig_type=std_logic lab=R1}
-C {lab_pin.sym} 640 -600 0 0 {name=l6 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 680 -570 0 1 {name=l7 sig_type=std_logic lab=R2}
-C {lab_pin.sym} 680 -600 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1220 -600 0 0 {name=M3
-L=20
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -443,3 +406,8 @@ C {lab_pin.sym} 3020 530 0 1 {name=l_MDN_s lab=VSS}
 C {lab_pin.sym} 3020 500 0 1 {name=l_MDN_b lab=VSS}
 T {pulls GATE only to one pass-device VGS, near its operating point} 3040 470 0 0 0.2 0.2 {}
 T {so the loop resumes from there after a trip} 3040 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 -650 0 0 {name=RB W=0.35 L=1500 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 100 -680 0 1 {name=l_RB_p lab=PB}
+C {lab_pin.sym} 100 -620 0 1 {name=l_RB_m lab=R2}
+C {lab_pin.sym} 80 -650 0 0 {name=l_RB_b lab=VSS}
+T {reference, 1.5 MOhm: 1.6 uA at tt} 140 -700 0 0 0.2 0.2 {}
