@@ -30,7 +30,7 @@ xload vdd 0 gndcp out en enb pass_stage
 
 .control
 set num_threads=1
-save v(out) v(inp) v(inn) i(vamp)
+save v(out) v(inp) v(inn) v(xamp.n1) i(vamp)
 
 * supply current, enabled and disabled
 * The disabled current is read 7 us after EN falls, because BN only reaches VAMP through R1 after a few microseconds.
@@ -45,16 +45,19 @@ echo "iamp_ua = $&iamp_ua"
 echo "out_high_v = $&out_high_v"
 
 * transfer curve around balance, EN high
-* The gain is the slope over OUT = 0.95 to 1.1 V, where the pass device carries 0.1 to 0.6 mA.
+* OUT feeds a diode, so the voltage gain is read at the integrator node N1, over the
+* input range that moves the pass current from 0.1 to 0.6 mA.
 dc vdelta -30m 30m 10u
 let vin = v(inn) - v(inp)
 meas dc vin_upper find vin when v(out)=1.1
+meas dc n1_upper find v(xamp.n1) when v(out)=1.1
 meas dc vin_lower find vin when v(out)=0.95
+meas dc n1_lower find v(xamp.n1) when v(out)=0.95
 meas dc offset_v find vin when v(out)=1.02
 meas dc out_low_v min v(out)
 let slope = 0.15/(vin_lower - vin_upper)
 let polarity = slope/abs(slope)
-let gain_db = 20*log10(abs(slope))
+let gain_db = 20*log10(abs((n1_lower - n1_upper)/(vin_lower - vin_upper)))
 let offset_mv = 1e3*offset_v
 echo "polarity = $&polarity"
 echo "gain_db = $&gain_db"
