@@ -27,7 +27,7 @@ xwellsf vddf 0 n1a n1b pump_wells
 xtankf voutf vddf tank_cap
 voutf voutf 0 {vdd+2.5}
 
-.ic v(vout)={vdd+2.5} v(xrail.x)={vdd} v(xrail.vamp)={vdd+1.0} v(xrail.gndcp)={vdd-1.6}
+.ic v(vout)={vdd+2.5} v(xrail.x)={vdd} v(xrail.vamp)={vdd+1.0} v(xrail.gndcp)={vdd-1.6} v(xrail.xpass.t1)={vdd}
 
 .tran 0.5n 8u
 .meas tran idd_avg avg i(vdd) from=7u to=8u

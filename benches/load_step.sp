@@ -14,8 +14,8 @@ xrail vdd 0 en clk refn vout rail
 cload vout 0 20p
 istep vout 0 PWL(0 5u 3u 5u 3.1u 50u 7u 50u 7.1u 5u)
 
-* start near the 5 uA operating point so that only the loop has to settle
-.ic v(vout)={vdd+2.5} v(xrail.x)={vdd} v(xrail.vamp)={vdd+1.0} v(xrail.gndcp)={vdd-1.6}
+* start near the 5 uA operating point, start-up window over, so that only the loop has to settle
+.ic v(vout)={vdd+2.5} v(xrail.x)={vdd} v(xrail.vamp)={vdd+1.0} v(xrail.gndcp)={vdd-1.6} v(xrail.xpass.t1)={vdd}
 
 .tran 0.5n 11u
 .control

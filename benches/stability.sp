@@ -14,7 +14,7 @@ xrail vdd 0 en clk refn vout rail
 cload vout 0 20p
 iload vout 0 {iload}
 
-.ic v(vout)={vdd+2.5} v(xrail.x)={vdd} v(xrail.vamp)={vdd+1.0} v(xrail.gndcp)={vdd-1.6}
+.ic v(vout)={vdd+2.5} v(xrail.x)={vdd} v(xrail.vamp)={vdd+1.0} v(xrail.gndcp)={vdd-1.6} v(xrail.xpass.t1)={vdd}
 
 .tran 0.5n 10u
 .control

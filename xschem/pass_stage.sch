@@ -30,7 +30,7 @@ C {lab_pin.sym} 180 -100 0 0 {name=l_MPU_g lab=PUB}
 C {lab_pin.sym} 220 -70 0 1 {name=l_MPU_d lab=GATE}
 C {lab_pin.sym} 220 -100 0 1 {name=l_MPU_b lab=VDD}
 T {pull-up, 10 units of 1.6 uA} 240 -160 0 0 0.2 0.2 {}
-T {320 uA of pass current for about 2 us after EN rises} 240 -140 0 0 0.2 0.2 {}
+T {0.3 mA of pass current for about 4 us after EN rises} 240 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 0 0 0 {name=MT1 L=20 W=0.42 nf=1 model=pfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -40,10 +40,10 @@ C {lab_pin.sym} -420 0 0 0 {name=l_MT1_g lab=ENB}
 C {lab_pin.sym} -380 -30 0 1 {name=l_MT1_s lab=VDD}
 C {lab_pin.sym} -380 0 0 1 {name=l_MT1_b lab=VDD}
 T {timer current, about 1.6 uA} -370 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 150 0 0 {name=CT model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 150 0 0 {name=CT model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
 C {lab_pin.sym} -300 120 0 1 {name=l_CT_t lab=T1}
 C {lab_pin.sym} -300 180 0 1 {name=l_CT_b lab=VSS}
-T {1.8 pF: VDD/2 in about 2 us} -280 140 0 0 0.2 0.2 {}
+T {3.5 pF: VDD/2 in about 4 us} -280 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 150 0 0 {name=MT2 L=0.5 W=0.42 nf=1 model=nfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
