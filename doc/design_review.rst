@@ -24,8 +24,10 @@ First review
        300 kHz keeps 5 to 40 degrees of margin and a 45 uA step rings for
        about 10 us.
      - blocks stability and the load-step rows
-     - The amplifier is an integrator with a zero, made by a resistor in
-       series with its Miller capacitor.
+     - The amplifier is an integrator with a zero. In the first schematic the
+       integrating capacitor (3.9 pF) and its series resistor (340 kOhm) sit
+       from the first-stage output to VAMP, and the output is a current into a
+       replica of the pass device (see Changes after the review).
      - stability, step_settle_heavy, step_settle_light, step_crossings_heavy,
        step_crossings_light at every corner
    * - R2
@@ -35,7 +37,7 @@ First review
        amplifier can start a limit cycle.
      - blocks oxide_stress
      - ov_limit pulls the pass gate down within 30 ns once VOUT - VDD passes
-       about 2.7 V, and the amplifier output swing is clamped.
+       about 2.7 V, to one pass-device VGS rather than to VSS.
      - oxide_stress with re-enable in its sequence (the stress bench also
        prints max_mim_v), startup_time, powerup
    * - R3
@@ -78,7 +80,7 @@ First review
        current by at most 1.3 uA, so it may go uncaught.
      - a required fault not caught
      - The fault planted instead is "EN gating bypassed in phase_gen".
-     - the fault's own run (pending until disabled_current is met)
+     - the fault's own run, ``tests/faults/en_gating_bypassed.patch``
    * - R9
      - The supply budget left out the charge of the pump nodes' own
        parasitics and underestimated the drivers.
@@ -110,9 +112,11 @@ Second review
        With a 45 uA step into about 130 pF reflected and a 400 kHz
        crossover, 72 mV remain at 3 us, against a 30 mV band.
      - blocks step_settle_heavy and step_settle_light
-     - To be settled in the rail: crossover near 800 kHz with the zero near
-       250 kHz, the X-node pole counted in the margin.
-     - step_settle_heavy, step_settle_light, stability
+     - Not fixed. Four recorded attempts in ``doc/notes.rst``: a higher
+       crossover loses the margin to a second pole near 1 MHz, and the step
+       back to 5 uA trips ov_limit. The rows stay pending.
+     - step_settle_heavy, step_settle_light, step_crossings_heavy,
+       step_crossings_light, stability
    * - S2
      - When both C2 phases are low at once, each cross-gated PMOS last switch
        sees about 2 V of gate drive and discharges VOUT into C2. Overlapping
@@ -131,3 +135,20 @@ Second review
        cell of their own, pump_wells, kept beside both the schematic and the
        extracted core.
      - startup and ripple rows, which always include pump_wells
+
+Changes after the review
+------------------------
+
+The first schematic changed the plan in three places. They were checked by
+simulation only; no independent review of them was made.
+
+* GATE is the diode of a 1:20 replica of the pass device, and the amplifier
+  drives it with a current. A limiter trip therefore no longer winds up the
+  integrator through a Miller capacitor.
+* The weak permanent pull-up on GATE became a 10-unit pull-up that a timer
+  enables for about 4 us after EN rises, because the amplifier's output sink,
+  biased from VAMP, outweighed a weak pull-up before the amplifier could
+  drive its output up. No circuit restarts the pump if VOUT collapses after
+  the window, which is why powerup is open.
+* The input pair of the amplifier is degenerated for slew, which costs its own
+  gain (amp_gain is open).

@@ -14,7 +14,16 @@ Weak pass-gate pull-up could not start the pump
   amplifier's output sink is biased from VAMP and still drew about 0.8 uA with
   VAMP near VDD - 1.1 V, where its input stage can no longer pull up, so GATE
   stayed near 0.3 V and the pump never started. Fix: a 16 uA pull-up (ten
-  units) that a timer in pass_stage enables for about 2 us after EN rises.
+  units) that a timer in pass_stage enables after EN rises.
+
+Start-up window too short at ss_cold
+  With a 2 us window the rail never started at ss_cold and 50 uA: the load
+  pulled VOUT down faster than the weak amplitude of the first microseconds
+  could lift it. A 3 uA-per-unit pull-up started it but raised the start-up
+  overshoot until the native gate of prereg saw 5.58 V at VDD = 3.6 V. Fix:
+  the window is about 4 us (a 3.5 pF timer capacitor) and the pull-up stays at
+  1.6 uA per unit; ss_cold at 50 uA then enters the window after 6.2 us and
+  the oxide figure is 5.46 V.
 
 Limiter and Miller amplifier formed a limit cycle
   ov_limit pulled GATE, which was also the output of a Miller-compensated
@@ -52,10 +61,10 @@ Loop bandwidth limited near 300 kHz
   step_crossings_light stay pending.
 
 No recovery once VAMP has collapsed
-  The amplifier is supplied from VOUT through prereg, and its sink outweighs
-  any pull-up that a working amplifier can overcome. Once VOUT has fallen
-  below about VDD + 1.8 V after the start-up window, nothing restarts the
-  pump until EN is cycled. This is why powerup fails: while VDD ramps, the
+  The amplifier is supplied from VOUT through prereg and cannot drive its
+  output up once VAMP falls near VDD, while its sink, biased from VAMP, still
+  holds GATE low. If VOUT falls below about VDD + 1.8 V after the start-up
+  window, nothing restarts the pump until EN is cycled. This is why powerup fails: while VDD ramps, the
   start-up window ends before the pump has reached VDD + 2 V.
 
 Devices and models
