@@ -3,7 +3,7 @@ package provide measure 1.0
 
 namespace eval measure {
     namespace export read_header read_table column times unzip period_average \
-        settling_time band_crossings overshoot_pct peak_to_peak read_netlist flatten_devices \
+        settling_time band_crossings overshoot_pct mean_between peak_to_peak read_netlist flatten_devices \
         device_columns largest_gate_voltage largest_cap_voltage report
 
     variable mos_models {
@@ -244,6 +244,37 @@ proc measure::After {times values start} {
     return [list $window_times $window_values]
 }
 
+proc measure::CheckWindow {times from to} {
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$from >= $to} {
+        error "window $from to $to is empty"
+    }
+    if {$from < $first || $to > $last} {
+        error "window $from to $to lies outside the data ($first to $last)"
+    }
+}
+
+# mean of the samples inside a window, as of a series of period averages
+
+proc measure::mean_between {times values from to} {
+    CheckSeries $times $values
+    Number from $from
+    Number to $to
+    set sum 0.0
+    set count 0
+    foreach time $times value $values {
+        if {$time > $from && $time < $to} {
+            set sum [expr {$sum + $value}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "no samples between $from and $to"
+    }
+    return [expr {$sum / $count}]
+}
+
 # period averages
 
 proc measure::period_average {times values period from to} {
@@ -254,14 +285,7 @@ proc measure::period_average {times values period from to} {
     if {$period <= 0} {
         error "the period must be positive, not $period"
     }
-    set first [lindex $times 0]
-    set last [lindex $times end]
-    if {$from >= $to} {
-        error "window $from to $to is empty"
-    }
-    if {$from < $first || $to > $last} {
-        error "window $from to $to lies outside the data ($first to $last)"
-    }
+    CheckWindow $times $from $to
     set count [expr {int(floor(($to - $from) / $period + 1e-9))}]
     if {$count < 1} {
         error "window $from to $to holds no whole period of $period"
@@ -279,7 +303,7 @@ proc measure::period_average {times values period from to} {
     set begin_area [AreaAt $times $values $cumulative $from]
     for {set k 0} {$k < $count} {incr k} {
         set begin [expr {$from + $k * $period}]
-        set end [expr {min($from + ($k + 1) * $period, $last)}]
+        set end [expr {min($from + ($k + 1) * $period, [lindex $times end])}]
         set end_area [AreaAt $times $values $cumulative $end]
         lappend averages [list [expr {$begin + 0.5 * $period}] \
             [expr {($end_area - $begin_area) / $period}]]
@@ -382,14 +406,7 @@ proc measure::peak_to_peak {times values from to} {
     CheckSeries $times $values
     Number from $from
     Number to $to
-    set first [lindex $times 0]
-    set last [lindex $times end]
-    if {$from >= $to} {
-        error "window $from to $to is empty"
-    }
-    if {$from < $first || $to > $last} {
-        error "window $from to $to lies outside the data ($first to $last)"
-    }
+    CheckWindow $times $from $to
 
     set low [ValueAt $times $values $from]
     set high $low

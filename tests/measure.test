@@ -339,6 +339,22 @@ test overshoot-2.3 {no data after the start fails} -body {
     measure::overshoot_pct {0 1 2} {1 2 2} 1.0 2.0 5
 } -returnCodes error -match glob -result {*no data*}
 
+test mean-1.1 {mean of the samples strictly inside the window} -body {
+    measure::mean_between {0 1 2 3 4 5} {9 1 2 3 4 9} 0.5 4.5
+} -result 2.5
+
+test mean-1.2 {a window that catches the outliers gives another mean} -body {
+    measure::mean_between {0 1 2 3 4 5} {9 1 2 3 4 9} 3.5 5.5
+} -result 6.5
+
+test mean-2.1 {an empty window fails} -body {
+    measure::mean_between {0 1 2} {1 2 3} 1.2 1.8
+} -returnCodes error -match glob -result {*no samples*}
+
+test mean-2.2 {a garbled bound fails} -body {
+    measure::mean_between {0 1 2} {1 2 3} x 1.8
+} -returnCodes error -match glob -result *
+
 test crossings-1.1 {a monotonic approach crosses nothing} -body {
     lassign [exponential 2.0 2.5 -0.5 0.3e-6 1e-6] times values
     measure::band_crossings $times $values 2.5 0.03 1e-6

@@ -7,25 +7,9 @@ set averages [measure::period_average [measure::times $table] \
     [measure::column $table v(vout)-v(vdd)] 50e-9 0 11e-6]
 lassign [measure::unzip $averages] times values
 
-# final values: the last 0.5 us before the next edge
-proc final {times values from to} {
-    set sum 0.0
-    set count 0
-    foreach time $times value $values {
-        if {$time > $from && $time < $to} {
-            set sum [expr {$sum + $value}]
-            incr count
-        }
-    }
-    if {$count == 0} {
-        error "no period averages between $from and $to"
-    }
-    return [expr {$sum / $count}]
-}
-
-# heavy: 5 to 50 uA at 3 us; light: back to 5 uA at 7 us
-set heavy [final $times $values 6.5e-6 7e-6]
-set light [final $times $values 10.5e-6 11e-6]
+# heavy: 5 to 50 uA at 3 us; light: back to 5 uA at 7 us; final values over the last 0.5 us before the next edge
+set heavy [measure::mean_between $times $values 6.5e-6 7e-6]
+set light [measure::mean_between $times $values 10.5e-6 11e-6]
 set before [lsearch -bisect -real $times 7e-6]
 set heavy_times [lrange $times 0 $before]
 set heavy_values [lrange $values 0 $before]
