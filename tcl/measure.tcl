@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide measure 1.0
 
 namespace eval measure {
-    namespace export read_header read_table column times unzip period_average \
+    namespace export read_header read_table column times unzip period_average averaged_column \
         settling_time band_crossings overshoot_pct mean_between peak_to_peak read_netlist flatten_devices \
         device_columns largest_gate_voltage largest_cap_voltage report
 
@@ -310,6 +310,13 @@ proc measure::period_average {times values period from to} {
         set begin_area $end_area
     }
     return $averages
+}
+
+# one column of a waveform file, averaged over each period: {t_mid...} {average...}
+
+proc measure::averaged_column {path name period from to} {
+    set table [read_table $path [list $name]]
+    return [unzip [period_average [times $table] [column $table $name] $period $from $to]]
 }
 
 proc measure::AreaAt {times values cumulative time} {

@@ -339,6 +339,21 @@ test overshoot-2.3 {no data after the start fails} -body {
     measure::overshoot_pct {0 1 2} {1 2 2} 1.0 2.0 5
 } -returnCodes error -match glob -result {*no data*}
 
+test averaged-1.1 {a column read from a file and averaged per period} -body {
+    set rows {}
+    foreach t {0 1e-9 2e-9 3e-9 4e-9} {
+        lappend rows [list $t [expr {1.0 + 1e9 * $t}] 7.0]
+    }
+    set path [scratch_file averaged.txt [table_text {time v(vout)-v(vdd) other} $rows]]
+    lassign [measure::averaged_column $path v(vout)-v(vdd) 2e-9 0 4e-9] times values
+    list [lmap t $times {format %.1e $t}] [lmap v $values {format %.3f $v}]
+} -result {{1.0e-09 3.0e-09} {2.000 4.000}}
+
+test averaged-2.1 {a missing column fails} -body {
+    set path [scratch_file averaged2.txt [table_text {time vout} {{0 1} {1e-9 1} {2e-9 1}}]]
+    measure::averaged_column $path v(vout)-v(vdd) 1e-9 0 2e-9
+} -returnCodes error -match glob -result *
+
 test mean-1.1 {mean of the samples strictly inside the window} -body {
     measure::mean_between {0 1 2 3 4 5} {9 1 2 3 4 9} 0.5 4.5
 } -result 2.5

@@ -2,10 +2,8 @@
 
 source [file join [file dirname [info script]] .. .. tcl measure.tcl]
 
-set table [measure::read_table [file join $env(SIGNOFF_DIR) load_step.txt]]
-set averages [measure::period_average [measure::times $table] \
-    [measure::column $table v(vout)-v(vdd)] 50e-9 0 11e-6]
-lassign [measure::unzip $averages] times values
+lassign [measure::averaged_column [file join $env(SIGNOFF_DIR) load_step.txt] v(vout)-v(vdd) 50e-9 0 11e-6] \
+    times values
 
 # heavy: 5 to 50 uA at 3 us; light: back to 5 uA at 7 us; final values over the last 0.5 us before the next edge
 set heavy [measure::mean_between $times $values 6.5e-6 7e-6]

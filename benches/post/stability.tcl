@@ -2,10 +2,8 @@
 
 source [file join [file dirname [info script]] .. .. tcl measure.tcl]
 
-set table [measure::read_table [file join $env(SIGNOFF_DIR) stability.txt]]
-set averages [measure::period_average [measure::times $table] \
-    [measure::column $table v(vout)-v(vdd)] 50e-9 0 10e-6]
-lassign [measure::unzip $averages] times values
+lassign [measure::averaged_column [file join $env(SIGNOFF_DIR) stability.txt] v(vout)-v(vdd) 50e-9 0 10e-6] \
+    times values
 
 set initial [measure::mean_between $times $values 3.5e-6 4e-6]
 set final [measure::mean_between $times $values 9.5e-6 10e-6]
