@@ -136,6 +136,268 @@ Second review
        extracted core.
      - startup and ripple rows, which always include pump_wells
 
+Review of the first schematic
+-----------------------------
+
+The first schematic was reviewed from the waveforms of a clean-clone CI run at
+every corner and from its netlists. The last column names the row or run of
+the rebuilt loop that covers each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The start-up pull-up ends on a 4 us timer. An event that drops VOUT
+       below about VDD + 1.8 V afterwards leaves the amplifier without supply
+       and GATE low, and the rail stays off until EN is cycled. powerup read
+       -1.6 V at tt and -2.1 V at ff_hot.
+     - blocks powerup
+     - A hold-on powered from VDD pulls GATE to VDD whenever EN is high and
+       the amplifier lacks headroom, with no timer.
+     - powerup and restart at every corner
+   * - R12
+     - Slow, -40 C, VDD = 3.6 V: the rail never started, because 16 uA of
+       pull-up through the 1:20 replica capped the pass current near
+       0.3 mA. The oxide figure of that run came from a rail that never
+       started.
+     - a dead start inside the specification's ranges
+     - The hold-on drives the pass gate to VDD, so the pass device is in
+       triode and GNDCP sits near VSS. The stress bench prints the output at
+       the end of each enable.
+     - cold_start at 0 and 50 uA; stress.started_v
+   * - R13
+     - ov_limit tripped 0.21 V above the set point with no hysteresis, and the
+       rail cycled between 2.47 and 2.70 V at 5 uA, before the step and after
+       the step back.
+     - blocks the light step rows
+     - ov_limit is armed only while the hold-on is active and for a short
+       time after it releases.
+     - step rows; light_ripple
+   * - R14
+     - With no GNDCP capacitor the plant pole sat near 50 kHz, below the
+       120 kHz zero, so the loop was a double integrator near crossover.
+     - blocks stability and step_settle_heavy
+     - GNDCP is held as a voltage by a Miller capacitor around the pass
+       device and 20 pF of decoupling (see the loop plan below).
+     - stability and the step rows at every corner
+   * - R15
+     - No capacitor spanned a gain stage, so the amplifier was not the
+       Miller-compensated two-stage amplifier of the specification. amp_gain
+       read 42 dB.
+     - departs from the specified circuit
+     - The pass device is the second stage, with the Miller capacitor and its
+       series resistor across it.
+     - amp_gain
+   * - R16
+     - prereg's native gate followed the output overshoot and a PMOS VSG,
+       5.46 V at tt during start-up.
+     - oxide_stress at slow and cold, 3.6 V
+     - The gate sits one NMOS VGS and one replica native VGS above VDD, fed
+       by a current source from VOUT.
+     - prereg_headroom; oxide_stress with a started rail
+   * - R17
+     - The load-step bench started 3 us before the step from an initial
+       condition and was not settled there.
+     - the step rows measured from an unsettled state
+     - The bench settles for 4 us and prints the ripple just before the
+       step.
+     - light_ripple
+   * - R18
+     - ov_limit's bench fed no row, so CI never ran it.
+     - an untested block
+     - Rows on its trip level, delay and trip spread.
+     - limit_trip, limit_delay, limit_trip_sigma
+   * - R19
+     - cap_driver's comment cited a GNDCP decoupling capacitor that no cell
+       had.
+     - a false statement in a source
+     - The 20 pF decoupling is in pass_stage.
+     - reading
+   * - R20
+     - The load-step bench took the final value 3.5 to 4 us after each step,
+       so a slow tail shortened the measured settling.
+     - the step rows could pass on a slow tail
+     - Each level is held 6 us, twice the settling limit, and the final value
+       is the mean of its last 0.5 us.
+     - load_step bench
+   * - R21
+     - No schematic had a wire, so a sheet read as a netlist laid on a grid.
+     - review and reuse of every cell
+     - The cells redrawn for the loop are joined by wires, supplies at top and
+       bottom, with labels only for ports.
+     - reading
+
+Loop plan
+---------
+
+The plan below replaces the first schematic's regulation loop. It was written
+before the transistor-level cells, from the measured plant and from runs of
+the pump with an ideal transconductor in place of the amplifier (scratch runs,
+not kept as benches).
+
+Plant
+~~~~~
+
+With GNDCP held by a source through 10 Ohm and 20 pF of decoupling, the
+schematic pump (phase_gen, four drivers, core, wells, tank, sense pair,
+20 pF load) gives these figures at VOUT - VDD = 2.5 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Amplitude, 5 uA total load
+     - Amplitude, 55 uA
+     - GNDCP current, 5 uA / 55 uA
+     - dVOUT / d amplitude
+   * - tt
+     - 1.58 V
+     - 1.74 V
+     - 83 / 187 uA
+     - 1.94 to 1.98
+   * - ss_cold
+     - 1.63 V
+     - 1.77 V
+     - 81 / 184 uA
+     - 1.96 to 2.00
+   * - ff_hot
+     - 1.53 V
+     - 1.72 V
+     - 79 / 182 uA
+     - 1.93 to 1.96
+
+A 20 mV amplitude step at tt settles with a time constant of 0.32 us at
+55 uA, 0.42 us at 10 uA and 0.77 us at 5 uA, so the plant pole moves from
+500 kHz down to 200 kHz as the load falls. The rail itself draws about 13 uA
+from VOUT (sense, pre-regulator chain, amplifier, detector), which keeps the
+pole near 400 kHz at zero external load. GNDCP sits at 0.93 to 1.07 V at
+ss_cold, 1.56 to 1.72 V at tt and 1.88 to 2.07 V at ff_hot.
+
+Amplifier and pass device
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The amplifier is a two-stage Miller amplifier whose second stage is the pass
+device. The first stage (error_amp, from VAMP) is a symmetrical OTA: an NMOS
+pair at VDD common mode with 16 kOhm of degeneration per side and a 4 uA tail,
+PMOS diode loads and 1:1 mirrors, so its output current is Gm (INP - INN) with
+Gm = 29 uS and the output swings from 0.2 V to VAMP - 0.2 V. It drives the pass
+gate directly. The pass device (pass_stage) is an nfet_g5v0d10v5 of W = 80 um,
+L = 1 um, with a 5 pF MIM capacitor in series with 97 kOhm of res_high_po from
+GATE to GNDCP, and 20 pF of MIM decoupling from GNDCP to VDD.
+
+Between the dominant pole (OTA output resistance times the Miller-multiplied
+Cc, below 1 kHz) and gm/Cd (about 17 MHz at 80 uA), GNDCP is held as a
+voltage with an impedance near 1/gm of the pass device (0.3 to 0.45 kOhm), and
+the OTA current integrates on Cc:
+
+    d(GNDCP)/dt = -i / (Cc (1 + G1/gm))
+
+where G1, about 1 mS, is the growth of the pump's input current with
+amplitude at a fixed output. The loop gain is then
+
+    L(s) = (Gm/3) (2a) (1 + s Rz Cc) / (s Cc (1 + G1/gm)) / (1 + s tau)
+
+with 1/3 from the sense divider, 2a = 1.95 and tau the plant time constant.
+The zero, 1/(2 pi Rz Cc) = 330 kHz, sits on the plant pole at light load, so
+the loop crosses near 400 kHz as a single integrator at every load. The
+pole-zero doublet at heavy load (500 kHz against 330 kHz) leaves a tail with
+the plant's own 0.32 us time constant, short against the 3 us settling
+limit. The non-dominant poles are gm/Cd (17 MHz), the sense node X
+(167 kOhm with about 130 fF, 7 MHz) and the OTA mirrors (above 20 MHz); the
+right-half-plane zero of the Miller capacitor is cancelled by Rz.
+
+With an ideal transconductor of these values, the real pump and pass device
+(scratch runs at the three corners): the 5 to 50 uA step dips 0.14 to 0.16 V
+and enters the 30 mV band 1.0 to 1.2 us after the step, with no further
+crossing; the step back peaks 0.14 to 0.16 V high and enters the band 1.1 to
+1.3 us after the step, undershooting by at most 16 mV; a 2 % reference step
+overshoots 0.1 % at 50 uA and 2 to 15 % with only the sense current as load.
+A lower Gm (20 uS) settled the step back in 2.5 us, a higher one (40 uS)
+undershot by 47 mV at ff_hot.
+
+Offset: the pair's own mismatch, the degeneration resistors (1 % of 33 mV)
+and the load mirrors (1.5 % of I/Gm = 69 mV) add to a sigma near 1.5 mV,
+4.5 mV at VOUT.
+
+Pre-regulator
+~~~~~~~~~~~~~
+
+A PMOS current source from VOUT (mirror of an EN-gated NMOS sink) feeds 2 uA
+into a chain of a replica native diode and an NMOS diode (nfet_g5v0d10v5, its
+p-well tied to its own source at VDD) into VDD. The native follower's gate
+sits on top of that chain, so
+
+    VAMP = VDD + VGS(NMOS diode) + VGS(replica native) - VGS(native follower)
+
+and with the replica at the follower's current density VAMP - VDD is the NMOS
+diode's VGS, 0.85 V (ff_hot) to 1.0 V (ss_cold), independent of the overshoot
+and of any PMOS threshold. The native's gate is then at most
+3.6 + 1.0 + 0.83 = 5.43 V (ss at 3.6 V, the native's VGS with 4.3 V of body
+bias), under the 5.5 V limit. The chain needs VOUT - VDD above about 1.9 V to
+stay in regulation; below that VAMP follows VOUT - 0.6 V.
+
+The OTA needs VAMP - VDD above about 0.5 V (PMOS load VSG less the pair's
+VGS with its body at VSS, plus the pair's saturation voltage).
+
+Hold-on, detector and limiter arming
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A new cell, hold_on, decides whether the amplifier has headroom. An NMOS of
+the same kind as the pre-regulator's diode, gate on VAMP and source and
+p-well on VDD, pulls a node against a res_high_po pull-up from VOUT. When it
+sinks more than |Vtp|/R, a PMOS from VOUT turns on and, through an NMOS
+cascode whose gate is at VDD, raises READY towards VDD - VT; otherwise a
+resistor holds READY at VSS. The trip lies near VAMP - VDD = 0.7 V, reached at
+VOUT - VDD of about 1.4 to 1.6 V while VOUT rises. Every path fails safe: with
+VOUT or VAMP low, READY is low.
+
+In the VDD domain, HOLDB = NAND(EN, not READY) drives a PMOS (W = 2 um) in
+pass_stage from VDD to GATE. While EN is high and READY low, GATE is at VDD,
+the pass device is in triode (about 0.1 kOhm) and GNDCP sits within 0.3 V of
+VSS, so the pump runs at full amplitude. Nothing in this path has a timer.
+
+ARM = EN and not READY', where READY' follows READY up after about 1.5 us (a
+weak PMOS charging 1 pF) and down at once. ov_limit is biased only while ARM
+is high: at enable, at any restart and for 1.5 us after the hold-on releases.
+In regulation it draws nothing and cannot act on a load release.
+
+ov_limit compares X with VDD + 67 mV (VOUT - VDD = 2.7 V) and, when tripped,
+connects GATE to a 1:20 replica diode of the pass device (W = 4 um, L = 1 um).
+GATE then falls within 30 ns to the VGS that carries twenty times the diode
+current, so the pass current drops to the order of the regulation current and
+GNDCP rises to about the amplitude that regulation needs, instead of cutting
+the pump off.
+
+Sequences
+~~~~~~~~~
+
+* Enable: HOLD and ARM rise with EN. VOUT rises from VDD - 0.5 V with a 0.3 to
+  0.8 us time constant towards VDD + 2 a (VDD - 0.3 V) - VD (5.1 V at ss_cold,
+  5.9 V at ff_hot). VAMP follows at VOUT - 0.6 V; READY rises near
+  VOUT - VDD = 1.5 V and the hold-on releases, while the OTA, with X below
+  VDD, keeps GATE high. At 2.7 V the limiter clamps GATE; VOUT peaks below
+  3.2 V, the OTA takes over as X falls back, and ARM falls 1.5 us after READY.
+* Restart: VOUT pulled down to VDD takes VAMP below the trip, READY falls,
+  HOLD and ARM rise at once, and the sequence repeats from the new level.
+* Power-up with EN tied high: the VDD-domain gates hold GATE at VDD from
+  about VDD = 1 V, and the sequence runs as VDD ramps.
+* Load steps: the light-load dip (2.3 V at worst) leaves VAMP at its
+  regulated value, so READY stays high and the limiter stays disarmed.
+
+New rows
+~~~~~~~~
+
+restart, cold_start (ss_cold at VDD = 3.6 V, 0 and 50 uA), light_ripple (ripple
+at 5 uA before the load step), started_v (stress bench, output at the end of
+each enable), limit_trip, limit_delay, amp_offset_sigma and limit_trip_sigma
+(fixed-seed mismatch), amp_gain from INP - INN to GNDCP.
+
 Changes after the review
 ------------------------
 
