@@ -72,20 +72,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CWA model=cap_mim_m3_1 W=10 L=
 C {lab_pin.sym} 400 -30 0 1 {name=l_CWA_t lab=WA}
 C {lab_pin.sym} 400 30 0 1 {name=l_CWA_b lab=VOUT}
 T {well hold, 0.2 pF} 420 -10 0 0 0.2 0.2 {}
-C {capa.sym} 0 200 0 0 {name=CN1A m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 170 0 1 {name=l_CN1A_p lab=N1A}
-C {lab_pin.sym} 0 230 0 1 {name=l_CN1A_m lab=VSS}
-C {capa.sym} 200 200 0 0 {name=CN2A m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 170 0 1 {name=l_CN2A_p lab=N2A}
-C {lab_pin.sym} 200 230 0 1 {name=l_CN2A_m lab=VSS}
-C {capa.sym} 0 400 0 0 {name=CP1A m=1 value=0.2p footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 370 0 1 {name=l_CP1A_p lab=P1A}
-C {lab_pin.sym} 0 430 0 1 {name=l_CP1A_m lab=VSS}
-C {capa.sym} 200 400 0 0 {name=CP2A m=1 value=0.2p footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 370 0 1 {name=l_CP2A_p lab=P2A}
-C {lab_pin.sym} 200 430 0 1 {name=l_CP2A_m lab=VSS}
-T {bottom plates to substrate, 0.2 pF each} -20 470 0 0 0.2 0.2 {}
-T {top plate wiring, 20 fF each} -20 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -200 0 0 {name=MN1B L=0.5 W=10 nf=2 model=nfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -143,21 +129,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=CWB model=cap_mim_m3_1 W=10 L
 C {lab_pin.sym} 1400 -30 0 1 {name=l_CWB_t lab=WB}
 C {lab_pin.sym} 1400 30 0 1 {name=l_CWB_b lab=VOUT}
 T {well hold, 0.2 pF} 1420 -10 0 0 0.2 0.2 {}
-C {capa.sym} 1000 200 0 0 {name=CN1B m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1000 170 0 1 {name=l_CN1B_p lab=N1B}
-C {lab_pin.sym} 1000 230 0 1 {name=l_CN1B_m lab=VSS}
-C {capa.sym} 1200 200 0 0 {name=CN2B m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1200 170 0 1 {name=l_CN2B_p lab=N2B}
-C {lab_pin.sym} 1200 230 0 1 {name=l_CN2B_m lab=VSS}
-C {capa.sym} 1000 400 0 0 {name=CP1B m=1 value=0.2p footprint=1206 device="wire load"}
-C {lab_pin.sym} 1000 370 0 1 {name=l_CP1B_p lab=P1B}
-C {lab_pin.sym} 1000 430 0 1 {name=l_CP1B_m lab=VSS}
-C {capa.sym} 1200 400 0 0 {name=CP2B m=1 value=0.2p footprint=1206 device="wire load"}
-C {lab_pin.sym} 1200 370 0 1 {name=l_CP2B_p lab=P2B}
-C {lab_pin.sym} 1200 430 0 1 {name=l_CP2B_m lab=VSS}
-T {bottom plates to substrate, 0.2 pF each} 980 470 0 0 0.2 0.2 {}
-T {top plate wiring, 20 fF each} 980 260 0 0 0.2 0.2 {}
-C {capa.sym} 800 200 0 0 {name=CVOUT m=1 value=30f footprint=1206 device="wire load"}
-C {lab_pin.sym} 800 170 0 1 {name=l_CVOUT_p lab=VOUT}
-C {lab_pin.sym} 800 230 0 1 {name=l_CVOUT_m lab=VSS}
-T {output wiring} 820 190 0 0 0.2 0.2 {}
