@@ -4,11 +4,17 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc
 
-.PHONY: all netlist test signoff check clean
+.PHONY: all netlist layout test signoff check clean
 
 all: netlist
 
 netlist: $(NETLISTS)
+
+# the drawn pump core, rerun every time since it takes a second
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pump_core.tcl < /dev/null > build/layout/pump_core.log 2>&1 || { cat build/layout/pump_core.log; exit 1; }
+	@test -s build/layout/pump_core.gds
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -24,7 +30,7 @@ signoff: netlist
 	signoff run signoff/rail.toml
 
 # what CI runs: netlists, own tests, then every sign-off configuration
-check: netlist
+check: netlist layout
 	@start=$$(date +%s); status=0; mkdir -p build; \
 	tclsh tests/all.tcl | tee build/tests.log; \
 	test $${PIPESTATUS[0]} -eq 0 || status=1; \
