@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc
 
-.PHONY: all netlist layout test signoff check clean
+.PHONY: all netlist layout layout-png test signoff check clean
 
 all: netlist
 
@@ -15,6 +15,9 @@ layout:
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pump_core.tcl < /dev/null > build/layout/pump_core.log 2>&1 || { cat build/layout/pump_core.log; exit 1; }
 	@test -s build/layout/pump_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/pump_core_png.py
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
