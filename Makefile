@@ -10,8 +10,9 @@ all: netlist
 
 netlist: $(NETLISTS)
 
-# the drawn pump core, rerun every time since it takes a second
-layout:
+# the drawn pump core, redrawn every time since it takes a second, with the netlists
+# that its sign-off compares and simulates
+layout: netlist
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pump_core.tcl < /dev/null > build/layout/pump_core.log 2>&1 || { cat build/layout/pump_core.log; exit 1; }
 	@test -s build/layout/pump_core.gds
