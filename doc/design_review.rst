@@ -398,6 +398,69 @@ at 5 uA before the load step), started_v (stress bench, output at the end of
 each enable), limit_trip, limit_delay, amp_offset_sigma and limit_trip_sigma
 (fixed-seed mismatch), amp_gain from INP - INN to GNDCP.
 
+Review of the loop plan
+-----------------------
+
+One reviewer who had no part in the plan read the specification, the locked
+rows and the plan above. The reviewer worked start-up at every corner and at
+slow, cold and 3.6 V, a restart, the load steps and zero-load stability by
+hand, from single-device ngspice runs of the kit's models at each corner and a
+lumped charge balance of the plant. The rail and the loop were not simulated
+in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - During the hold-on GATE is at VDD and GNDCP at 0.1 to 0.2 V, so Cc
+       holds about 3.4 V. When the limiter ties GATE to its replica diode,
+       the Rz-Cc branch pushes about 26 uA into GATE, against the OTA's 4 uA
+       at most, so the pass device keeps at least 0.44 mA and the pump stays
+       near full amplitude. As GNDCP rises, the branch adds 21 Cc dGNDCP/dt,
+       so GNDCP behaves as 125 pF instead of 20 pF. The calculated start-up
+       peak is 5.45 V (ff_hot, 0 uA) and 5.36 V (ss, 3.6 V, -40 C, 0 uA),
+       over the 5.0 V MIM limit of the tank, and the OTA then needs over 2 us
+       to recover.
+     - blocks oxide_stress, cold_start and regulation at 0 uA
+     - While ARM is high the Miller branch is opened at GATE by a switch, and
+       its free end is held by a diode of its own (1:5 of the pass device,
+       20 uA) that does not mirror into the pass device. The branch closes
+       when ARM falls, with Cc charged near its regulation voltage. With this
+       fix the reviewer's calculation ends the window at VOUT - VDD = 2.64 to
+       2.68 V with GNDCP at its regulation level.
+     - cold_start; regulation at 0 uA; restart; stress.max_mim_v
+   * - L2
+     - At ff_hot the output rises at 11 to 15 V/us when it crosses 2.7 V.
+       The X node (22 ns) and the 30 ns gate fall add 0.56 to 0.80 V before
+       the pass current changes, so the start-up peak is 3.55 to 3.78 V, not
+       below 3.2 V.
+     - low: MIM voltage stays near 4.1 V; about 1.5 us more decay at zero
+       load
+     - The peak budget is 3.8 V and the zero-load decay is budgeted in the
+       15 us window.
+     - stress.max_mim_v; regulation at 0 uA, ff_hot
+
+Checks that held up in the review: the hold-on leaves 47 to 58 Ohm in the
+pass device and GNDCP near 0.12 V at the 2 mA start current; an NMOS diode of
+W/L = 4/1 at 2 uA puts VAMP at VDD + 0.76 V (ff_hot), 0.86 V (tt) and 0.97 V
+(ss_cold); the native's gate reaches 5.39 to 5.44 V at ss, -40 C and 3.6 V
+with a replica of W/L = 10 or more (a 5/2 replica gives 5.54 V); the
+pre-regulator chain needs 1.9 to 2.1 V against the 2.34 V load-step dip; the
+detector trips at VAMP - VDD of 0.57 to 0.85 V, so READY rises at
+VOUT - VDD of 1.23 to 1.57 V; the OTA needs only about 0.1 V of VAMP
+headroom, because the pair's body sits at VSS; READY reaches 1.38 to 1.58 V
+against a 1.05 to 1.23 V inverter threshold at ss_cold; the 1:20 replica
+matches the pass device within 8 mV; the loop crosses near 444 kHz with the
+zero at 328 kHz; the local Miller loop is damped (poles near 6 and 8 MHz); a
+restart through 1 kOhm leaves VOUT - VDD at 0.5 to 0.75 V, so READY falls at
+once; with EN low no path runs from VOUT to VSS.
+
 Changes after the review
 ------------------------
 
