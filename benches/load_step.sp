@@ -1,4 +1,4 @@
-* load_step: 5 to 50 uA and back with 100 ns edges, from a settled state
+* load_step: 5 to 50 uA and back with 100 ns edges, each level held 6 us
 
 .include ../spice/rail.spice
 .param iload=0
@@ -7,21 +7,21 @@ vdd vdd 0 {vdd}
 vrefn refn 0 {vdd-1.25}
 vclk clk_src 0 PULSE(0 {vdd} 0 1n 1n 24n 50n)
 rclk clk_src clk 1k
-ven en_src 0 {vdd}
+ven en_src 0 PWL(0 0 0.2u 0 0.201u {vdd})
 ren en_src en 1k
 
 xrail vdd 0 en clk refn vout rail
 cload vout 0 20p
-istep vout 0 PWL(0 5u 3u 5u 3.1u 50u 7u 50u 7.1u 5u)
+istep vout 0 PWL(0 5u 6u 5u 6.1u 50u 12u 50u 12.1u 5u)
 
-* start near the 5 uA operating point, start-up window over, so that only the loop has to settle
-.ic v(vout)={vdd+2.5} v(xrail.x)={vdd} v(xrail.vamp)={vdd+1.0} v(xrail.gndcp)={vdd-1.6} v(xrail.xpass.t1)={vdd}
-
-.tran 0.5n 11u
+.tran 0.5n 18u
 .control
 set wr_singlescale
 set wr_vecnames
 run
+meas tran ripple_v pp v(vout) from=5.5u to=6u
+let light_ripple_mv = ripple_v * 1000
+print light_ripple_mv
 wrdata load_step.txt v(vout)-v(vdd)
 .endc
 

@@ -1,4 +1,5 @@
-* stress: enable, start-up, disable and re-enable; every node written for the oxide check
+* stress: enable, start-up, disable and re-enable; every node written for the oxide check,
+* and the output at the end of each enable, so that a figure comes from a rail that started
 
 .include ../spice/rail.spice
 .param iload=0
@@ -19,6 +20,9 @@ iload vout 0 {iload}
 set wr_singlescale
 set wr_vecnames
 run
+let vdiff = v(vout) - v(vdd)
+meas tran started_v avg vdiff from=5.9u to=6u
+meas tran started_v avg vdiff from=12.9u to=13u
 wrdata stress.txt allv
 .endc
 

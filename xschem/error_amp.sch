@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {error amplifier, first stage: its output drives the pass gate, whose Miller capacitor closes the second stage} -160 -520 0 0 0.3 0.3 {}
-C {iopin.sym} -160 -400 0 0 {name=p1 lab=VAMP}
-C {iopin.sym} -160 420 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=VAMP}
+C {iopin.sym} -400 420 0 0 {name=p2 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} -100 -300 0 0 {name=R1 W=0.35 L=3400 model=res_high_po spiceprefix=X mult=1}
 T {1 uA at VAMP = 4.2 V} -80 -345 0 0 0.2 0.2 {}
 C {lab_pin.sym} -120 -300 0 0 {name=l3 sig_type=std_logic lab=VSS}
@@ -54,7 +54,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 160 -250 0 1 {name=M9 L=8 W=4 nf=1 model=pfe
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-T {L = 8 for matching and output resistance} -160 -295 0 0 0.2 0.2 {}
+T {L = 8 for matching} -6 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -250 0 0 {name=M7 L=8 W=4 nf=1 model=pfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -67,6 +67,17 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 740 -250 0 0 {name=M10 L=8 W=4 nf=1 model=pf
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 120 -150 0 0 {name=M9C L=8 W=4 nf=1 model=pfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+T {cascodes: output resistance for 60 dB} -210 -195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 740 -150 0 0 {name=M10C L=8 W=4 nf=1 model=pfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 140 -150 0 0 {name=l13 sig_type=std_logic lab=VAMP}
+C {lab_pin.sym} 760 -150 0 0 {name=l14 sig_type=std_logic lab=VAMP}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 250 0 1 {name=M11 L=8 W=2 nf=1 model=nfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -75,14 +86,57 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 250 0 0 {name=M12 L=8 W=2 nf=1 model=nfe
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {opin.sym} 960 -150 0 0 {name=p13 lab=OUT}
-N -160 -400 -100 -400 {lab=}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 170 0 1 {name=M11C L=8 W=2 nf=1 model=nfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 170 0 0 {name=M12C L=8 W=2 nf=1 model=nfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 760 170 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 170 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {opin.sym} 960 -100 0 0 {name=p17 lab=OUT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -270 -300 0 0 {name=MB1 L=8 W=4 nf=1 model=pfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+T {two VSG below VAMP} -470 -345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -270 -200 0 0 {name=MB2 L=8 W=4 nf=1 model=pfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -330 -300 0 1 {name=MB3 L=8 W=4 nf=1 model=pfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} -250 -200 0 0 {name=l18 sig_type=std_logic lab=VAMP}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -270 100 0 0 {name=M13 L=4 W=2 nf=1 model=nfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -270 220 0 0 {name=M14 L=0.5 W=1 nf=1 model=nfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} -250 100 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -290 220 0 0 {name=l20 sig_type=std_logic lab=EN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -330 300 0 1 {name=MNC L=16 W=0.5 nf=1 model=nfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+T {VGS plus 0.2 V for the NMOS cascodes} -690 255 0 0 0.2 0.2 {}
+N -400 -400 -350 -400 {lab=}
+N -350 -400 -250 -400 {lab=}
+N -250 -400 -100 -400 {lab=}
 N -100 -400 140 -400 {lab=}
 N 140 -400 320 -400 {lab=}
 N 320 -400 580 -400 {lab=}
 N 580 -400 760 -400 {lab=}
 N 760 -400 900 -400 {lab=}
-N -160 420 -100 420 {lab=}
+N -400 420 -350 420 {lab=}
+N -350 420 -250 420 {lab=}
+N -250 420 -100 420 {lab=}
 N -100 420 120 420 {lab=}
 N 120 420 760 420 {lab=}
 N 760 420 900 420 {lab=}
@@ -133,17 +187,58 @@ N 670 -250 670 -180 {lab=}
 N 670 -180 580 -180 {lab=}
 N 580 -220 580 -180 {lab=}
 N 580 -180 580 -80 {lab=}
-N 760 -220 760 200 {lab=}
+N 140 -220 140 -180 {lab=}
+N 760 -220 760 -180 {lab=}
 N 760 200 760 220 {lab=}
+N 900 200 900 220 {lab=}
+N 760 -120 760 100 {lab=}
+N 760 100 760 140 {lab=}
 N 800 250 830 250 {lab=}
 N 830 250 860 250 {lab=}
-N 830 250 830 200 {lab=}
-N 830 200 760 200 {lab=}
+N 830 250 830 100 {lab=}
+N 830 100 760 100 {lab=}
+N 800 170 845 170 {lab=}
+N 845 170 860 170 {lab=}
 N 760 280 760 420 {lab=}
 N 760 250 760 280 {lab=}
 N 900 280 900 420 {lab=}
 N 900 250 900 280 {lab=}
-N 140 -220 140 -150 {lab=}
-N 140 -150 900 -150 {lab=}
-N 900 -150 900 220 {lab=}
-N 900 -150 960 -150 {lab=}
+N 140 -120 140 -100 {lab=}
+N 140 -100 900 -100 {lab=}
+N 900 -100 900 140 {lab=}
+N 900 -100 960 -100 {lab=}
+N -250 -400 -250 -330 {lab=}
+N -250 -300 -250 -330 {lab=}
+N -350 -400 -350 -330 {lab=}
+N -350 -300 -350 -330 {lab=}
+N -310 -300 -290 -300 {lab=}
+N -290 -300 -290 -260 {lab=}
+N -290 -260 -250 -260 {lab=}
+N -250 -270 -250 -260 {lab=}
+N -250 -260 -250 -230 {lab=}
+N -290 -200 -290 -160 {lab=}
+N -290 -160 -250 -160 {lab=}
+N -250 -170 -250 -160 {lab=}
+N -250 -160 -250 70 {lab=}
+N -250 -160 -200 -160 {lab=}
+N -200 -160 -200 -340 {lab=}
+N -200 -340 100 -340 {lab=}
+N 100 -340 700 -340 {lab=}
+N 700 -340 700 -150 {lab=}
+N 700 -150 720 -150 {lab=}
+N 100 -340 100 -150 {lab=}
+N -250 130 -250 190 {lab=}
+N -250 250 -250 420 {lab=}
+N -250 220 -250 250 {lab=}
+N -290 100 -290 150 {lab=}
+N -290 150 -100 150 {lab=}
+N -350 -270 -350 240 {lab=}
+N -350 240 -350 270 {lab=}
+N -350 240 -310 240 {lab=}
+N -310 240 -310 300 {lab=}
+N -310 240 -200 240 {lab=}
+N -200 240 -200 380 {lab=}
+N -200 380 845 380 {lab=}
+N 845 380 845 170 {lab=}
+N -350 330 -350 420 {lab=}
+N -350 300 -350 330 {lab=}

@@ -32,9 +32,9 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 -30 0 0 {name=MSW L=0.5 W=2 nf=1 model=nf
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-T {branch open while ARM is high} 120 -75 0 0 0.2 0.2 {}
+T {branch open during the hold-on} 120 -75 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 -30 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {ipin.sym} 0 -30 0 0 {name=p8 lab=ARMB}
+C {lab_pin.sym} 20 -30 0 0 {name=l8 sig_type=std_logic lab=HOLDB}
 C {sky130_fd_pr/res_high_po.sym} 300 -120 0 0 {name=RZ W=1 L=300 model=res_high_po spiceprefix=X mult=1}
 T {97 kOhm: zero at 330 kHz on the light-load plant pole} 320 -165 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -120 0 0 {name=l9 sig_type=std_logic lab=VSS}
@@ -48,7 +48,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 200 -220 0 0 {name=l11 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 160 -220 0 1 {name=l12 sig_type=std_logic lab=ARMB}
+C {ipin.sym} 100 -220 0 0 {name=p12 lab=ARMB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 530 150 0 0 {name=MHD L=1 W=16 nf=4 model=nfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -87,7 +87,7 @@ N 450 -30 720 -30 {lab=}
 N 720 -30 850 -30 {lab=}
 N 850 -30 950 -30 {lab=}
 N 720 -30 720 70 {lab=}
-N 0 -30 60 -30 {lab=}
+N 20 -30 60 -30 {lab=}
 N 100 -60 100 -150 {lab=}
 N 100 -150 200 -150 {lab=}
 N 200 -150 300 -150 {lab=}
@@ -96,6 +96,7 @@ N 300 -90 450 -90 {lab=}
 N 200 -400 200 -350 {lab=}
 N 200 -290 200 -250 {lab=}
 N 200 -190 200 -150 {lab=}
+N 100 -220 160 -220 {lab=}
 N 550 -150 550 100 {lab=}
 N 550 100 550 120 {lab=}
 N 510 150 510 100 {lab=}

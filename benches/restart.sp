@@ -1,0 +1,31 @@
+* restart: VOUT pulled to VDD through 1 kOhm for 1 us from regulation at 50 uA, then released
+
+.include ../spice/rail.spice
+.param iload=50u
+
+vdd vdd 0 {vdd}
+vrefn refn 0 {vdd-1.25}
+vclk clk_src 0 PULSE(0 {vdd} 0 1n 1n 24n 50n)
+rclk clk_src clk 1k
+ven en_src 0 PWL(0 0 0.2u 0 0.201u {vdd})
+ren en_src en 1k
+
+xrail vdd 0 en clk refn vout rail
+cload vout 0 20p
+iload vout 0 PWL(0 0 0.2u 0 0.3u {iload})
+
+* the pull-down: 1 kOhm to VDD while the control is high, from 6 to 7 us
+vpull pull 0 PWL(0 0 6u 0 6.01u 1 7u 1 7.01u 0)
+spull vout vpd pull 0 pullswitch
+rpull vpd vdd 1k
+.model pullswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
+.tran 0.5n 17u
+.control
+run
+let vdiff = v(vout) - v(vdd)
+meas tran pulled_v avg vdiff from=6.9u to=7u
+meas tran vout_minus_vdd avg vdiff from=16.95u to=17u
+.endc
+
+.end
