@@ -24,6 +24,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -600 0 0 {name=MP L=1 W=2 nf=1 model=pfe
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+T {on once RU drops a PMOS VT} 240 -645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 200 -480 0 0 {name=MC L=1 W=1 nf=1 model=nfet_05v0_nvt
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -110,6 +111,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1830 -350 0 0 {name=MI2P L=1 W=0.42 nf=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+T {small: its input ramps slowly} 1870 -395 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1830 -150 0 0 {name=MI2N L=1 W=0.42 nf=1 model=nfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
