@@ -1,5 +1,4 @@
-v {xschem version=3.4.5 file_version=1.2
-}
+v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
@@ -8,24 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 120 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=VAMP dir=inout}
-L 4 -80 0 -60 0 {}
-T {VAMP} -55 -6 0 0 0.2 0.2 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=VSS dir=inout}
-L 4 -80 20 -60 20 {}
-T {VSS} -55 14 0 0 0.2 0.2 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=X dir=in}
-L 4 -80 40 -60 40 {}
-T {X} -55 34 0 0 0.2 0.2 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=VDD dir=inout}
-L 4 -80 60 -60 60 {}
-T {VDD} -55 54 0 0 0.2 0.2 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=GATE dir=out}
-L 4 -80 80 -60 80 {}
-T {GATE} -55 74 0 0 0.2 0.2 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=EN dir=in}
-L 4 -80 100 -60 100 {}
-T {EN} -55 94 0 0 0.2 0.2 {}
-T {@symname} -50 -40 0 0 0.3 0.3 {}
-T {@name} -50 125 0 0 0.2 0.2 {}
+L 4 -80 -20 80 -20 {}
+L 4 80 -20 80 120 {}
+L 4 80 120 -80 120 {}
+L 4 -80 120 -80 -20 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VAMP dir=inout}
+T {VAMP} -75 -5 0 0 0.2 0.2 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
+T {VSS} -75 15 0 0 0.2 0.2 {}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=X dir=in}
+T {X} -75 35 0 0 0.2 0.2 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=VDD dir=inout}
+T {VDD} -75 55 0 0 0.2 0.2 {}
+L 4 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=GATE dir=out}
+T {GATE} -75 75 0 0 0.2 0.2 {}
+L 4 -100 100 -80 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=ARM dir=in}
+T {ARM} -75 95 0 0 0.2 0.2 {}
+T {@symname} 0 -45 0 0 0.3 0.3 {hcenter=true}
+T {@name} 0 125 0 0 0.2 0.2 {hcenter=true}
