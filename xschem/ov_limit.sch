@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {over-voltage limiter: while armed, ties GATE to a 1:20 replica of the pass device once X is above VDD} -760 -920 0 0 0.3 0.3 {}
+T {over-voltage limiter: while armed, pulls GATE to VSS once X is above VDD} -760 -920 0 0 0.3 0.3 {}
 C {iopin.sym} -760 -760 0 0 {name=p1 lab=VAMP}
 C {iopin.sym} -760 440 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -760 -480 0 0 {name=p3 lab=VDD}
@@ -124,13 +124,8 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -300 0 0 {name=MS L=0.5 W=4 nf=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-T {GATE below 1.5 V in 3 ns} 2140 -345 0 0 0.2 0.2 {}
+T {overrides the hold network of the pass gate} 2140 -345 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 -300 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -40 0 0 {name=MRD L=1 W=4 nf=1 model=nfet_g5v0d10v5
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-T {1:20 replica of the pass device} 2140 -85 0 0 0.2 0.2 {}
 C {opin.sym} 2280 -420 0 0 {name=p17 lab=GATE}
 N -560 -630 -560 -570 {lab=}
 N -560 -570 -560 -510 {lab=}
@@ -221,10 +216,7 @@ N 1900 -370 1900 -300 {lab=}
 N 1900 -300 1900 -230 {lab=}
 N 1900 -300 2080 -300 {lab=}
 N 2120 -270 2120 -110 {lab=}
-N 2120 -110 2120 -70 {lab=}
-N 2080 -40 2040 -40 {lab=}
-N 2040 -40 2040 -110 {lab=}
-N 2040 -110 2120 -110 {lab=}
+N 2120 -110 2120 -10 {lab=}
 N 2120 -330 2120 -420 {lab=}
 N 2120 -420 2280 -420 {lab=}
 N -560 -690 -560 -760 {lab=}
