@@ -34,10 +34,11 @@ rpassarm passarmsrc passarm 1k
 vpassarmb passarmbsrc 0 0
 rpassarmb passarmbsrc passarmb 1k
 
-* hold-on releases GATE at 0.5 us in copy a and 10 ns before the step in copy b
+* hold-on releases GATE at 0.5 us in copy a and 0.5 us before the step in copy b,
+* so GATE sits at the level of the pass stage's hold network when X moves
 vholdba holdbasrc 0 pwl(0 0 0.5u 0 0.501u {vdd})
 rholdba holdbasrc holdba 1k
-vholdbb holdbbsrc 0 pwl(0 0 1.49u 0 1.491u {vdd})
+vholdbb holdbbsrc 0 pwl(0 0 1u 0 1.001u {vdd})
 rholdbb holdbbsrc holdbb 1k
 
 * copy a: X ramps to VDD + 150 mV between 1 and 3 us and back by 5 us
@@ -86,8 +87,8 @@ meas tran x_release find v(xa) at=t_release
 meas tran vdd_release find v(vdd) at=t_release
 let release_mv = 1e3*(x_release - vdd_release)
 
-* delay after the step
-meas tran t_fall when v(gateb)=1.5 fall=1 from=1.5u
+* delay after the step, to GATE below 0.3 V, where the pass device is off
+meas tran t_fall when v(gateb)=0.3 fall=1 from=1.5u
 let delay_ns = 1e9*(t_fall - 1.5u)
 
 * VAMP current armed before the ramp, and 2 us after ARM falls
