@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vrefn refn 0 {vdd-1.25}
 vclk clk_src 0 PULSE(0 {vdd} 0 1n 1n 24n 50n)
 rclk clk_src clk 1k
-ven en_src 0 {vdd}
+ven en_src 0 PWL(0 0 0.2u 0 0.201u {vdd})
 ren en_src en 1k
 xrail vdd 0 en clk refn vout rail
 cload vout 0 20p
@@ -27,11 +27,9 @@ xwellsf vddf 0 n1a n1b pump_wells
 xtankf voutf vddf tank_cap
 voutf voutf 0 {vdd+2.5}
 
-.ic v(vout)={vdd+2.5} v(xrail.x)={vdd} v(xrail.vamp)={vdd+1.0} v(xrail.gndcp)={vdd-1.6} v(xrail.xpass.t1)={vdd}
-
-.tran 0.5n 8u
-.meas tran idd_avg avg i(vdd) from=7u to=8u
-.meas tran iddf_avg avg i(vddf) from=7u to=8u
+.tran 0.5n 6u
+.meas tran idd_avg avg i(vdd) from=5u to=6u
+.meas tran iddf_avg avg i(vddf) from=5u to=6u
 .meas tran idd_zero_ua param='-idd_avg*1e6'
 .meas tran idd_full_ua param='-iddf_avg*1e6'
 .meas tran current_ratio param='idd_avg/iddf_avg'

@@ -14,18 +14,18 @@ xrail vdd 0 en clk refn vout rail
 cload vout 0 20p
 iload vout 0 PWL(0 0 0.2u 0 0.3u {iload})
 
-* the pull-down: 1 kOhm to VDD while the control is high, from 6 to 7 us
-vpull pull 0 PWL(0 0 6u 0 6.01u 1 7u 1 7.01u 0)
+* the pull-down: 1 kOhm to VDD while the control is high, from 4 to 5 us
+vpull pull 0 PWL(0 0 4u 0 4.01u 1 5u 1 5.01u 0)
 spull vout vpd pull 0 pullswitch
 rpull vpd vdd 1k
 .model pullswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-.tran 0.5n 17u
+.tran 0.5n 15u
 .control
 run
 let vdiff = v(vout) - v(vdd)
-meas tran pulled_v avg vdiff from=6.9u to=7u
-meas tran vout_minus_vdd avg vdiff from=16.95u to=17u
+meas tran pulled_v avg vdiff from=4.9u to=5u
+meas tran vout_minus_vdd avg vdiff from=14.95u to=15u
 .endc
 
 .end

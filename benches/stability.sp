@@ -14,7 +14,7 @@ xrail vdd 0 en clk refn vout rail
 cload vout 0 20p
 iload vout 0 PWL(0 0 0.2u 0 0.3u {iload})
 
-.tran 0.5n 11u
+.tran 0.5n 10u
 .control
 set wr_singlescale
 set wr_vecnames

@@ -136,6 +136,23 @@ Second review
        extracted core.
      - startup and ripple rows, which always include pump_wells
 
+Changes in the first schematic
+------------------------------
+
+The first schematic changed the plan in three places. They were checked by
+simulation only; no independent review of them was made.
+
+* GATE is the diode of a 1:20 replica of the pass device, and the amplifier
+  drives it with a current. A limiter trip therefore no longer winds up the
+  integrator through a Miller capacitor.
+* The weak permanent pull-up on GATE became a 10-unit pull-up that a timer
+  enables for about 4 us after EN rises, because the amplifier's output sink,
+  biased from VAMP, outweighed a weak pull-up before the amplifier could
+  drive its output up. No circuit restarts the pump if VOUT collapses after
+  the window, which is why powerup is open.
+* The input pair of the amplifier is degenerated for slew, which costs its own
+  gain (amp_gain is open).
+
 Review of the first schematic
 -----------------------------
 
@@ -461,19 +478,23 @@ zero at 328 kHz; the local Miller loop is damped (poles near 6 and 8 MHz); a
 restart through 1 kOhm leaves VOUT - VDD at 0.5 to 0.75 V, so READY falls at
 once; with EN low no path runs from VOUT to VSS.
 
-Changes after the review
-------------------------
+Changes after the loop review
+-----------------------------
 
-The first schematic changed the plan in three places. They were checked by
-simulation only; no independent review of them was made.
+The cells built from the reviewed plan differ from it in the places below.
+Each change was made after a simulation showed a failure (``doc/notes.rst``),
+and was checked by simulation only.
 
-* GATE is the diode of a 1:20 replica of the pass device, and the amplifier
-  drives it with a current. A limiter trip therefore no longer winds up the
-  integrator through a Miller capacitor.
-* The weak permanent pull-up on GATE became a 10-unit pull-up that a timer
-  enables for about 4 us after EN rises, because the amplifier's output sink,
-  biased from VAMP, outweighed a weak pull-up before the amplifier could
-  drive its output up. No circuit restarts the pump if VOUT collapses after
-  the window, which is why powerup is open.
-* The input pair of the amplifier is degenerated for slew, which costs its own
-  gain (amp_gain is open).
+* The first stage has cascodes on both output branches, for 77 dB from
+  INP - INN to GNDCP with the pass stage (amp_gain).
+* During the armed window the gate is held at the same level as the open
+  Miller branch (a 1:5 diode at 40 uA each, about 200 uA in the pass device),
+  so that the pump runs near the amplitude that 50 uA needs at ss_cold while
+  the amplifier trims it. A held level of about 100 uA could not start the
+  rail at ss_cold, 2.7 V and 50 uA.
+* ov_limit pulls the gate to VSS instead of to a 1:20 replica diode, which
+  had no effect against the held gate.
+* pass_stage grounds GNDCP while EN is low, so the hold-on's drop of GNDCP at
+  enable cannot charge the Miller branch below VSS.
+* The detector trips at VAMP - VDD of 0.51 V (ff_hot) to 0.80 V (ss_cold);
+  READY rises at VOUT - VDD of 1.23 V to 1.64 V (hold_on bench).

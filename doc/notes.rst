@@ -1,12 +1,13 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first schematic, with its
-cause and the fix. Figures are from the schematic, simulated with ngspice on
-the kit's models.
+Each entry is a failure met while building the rail, with its cause and the
+fix. Figures are from the schematic, simulated with ngspice on the kit's
+models, unless an entry names the extracted core. Runs named "scratch" were
+made by hand outside the project's benches and are not kept.
 
-Regulation loop
----------------
+First schematic: regulation loop
+--------------------------------
 
 Weak pass-gate pull-up could not start the pump
   With a permanent 0.8 uA pull-up on GATE, the gate took microseconds to rise,
@@ -66,6 +67,144 @@ No recovery once VAMP has collapsed
   holds GATE low. If VOUT falls below about VDD + 1.8 V after the start-up
   window, nothing restarts the pump until EN is cycled. This is why powerup fails: while VDD ramps, the
   start-up window ends before the pump has reached VDD + 2 V.
+
+Second schematic: regulation loop
+---------------------------------
+
+Light-load ringing of the first loop settings
+  With an ideal transconductor of 14.5 uS in place of the amplifier, 5 pF and
+  20 kOhm, the real pump rang at light load with a period near 4.5 us
+  (scratch runs, tt). The plant pole falls from 500 kHz at 55 uA to 200 to
+  400 kHz at light load, below the crossover. Fix: the zero moved onto the
+  light-load pole (97 kOhm, 330 kHz) and Gm rose to 29 uS. With 20 uS the
+  step back to 5 uA took 2.5 us; with 40 uS it undershot by 47 mV at ff_hot.
+
+Mirror poles of a long-channel first stage
+  PMOS and NMOS mirrors of L = 16 um put poles near 10 MHz on the INN path,
+  and the step back to 5 uA undershot to 2.44 V at ff_hot (scratch). Fix:
+  mirrors of L = 8 um.
+
+First-stage gain
+  With plain mirrors the amplifier and pass stage gave 54.9 dB from
+  INP - INN to GNDCP at tt (row amp_gain, 60 dB). Fix: cascodes on both output
+  branches. The NMOS cascodes, first biased from the tail's diode, pushed the
+  output mirror into triode and halved Gm to 15 uS, because that diode's VGS
+  is below the cascode's own. They are now biased from a 0.5/16 diode of
+  their own.
+
+Integrator windup at the end of the hold-on
+  With the Miller branch opened for the whole armed window and the gate left
+  to the amplifier, the amplifier drove the bare gate between its limits and
+  the output peaked at 3.9 V (tt) and 4.2 V (ss, 3.6 V), then undershot to
+  1.83 V at ss, 3.6 V, after the branch closed (scratch, stand-in cells).
+  Closing the branch at the end of the hold-on with the branch held by a
+  diode gave peaks of 2.50 to 2.88 V, but at ss_cold, 2.7 V and 50 uA the
+  rail never started: the held level gave 60 to 80 uA of pass current
+  against the 184 uA that the load needs, so VOUT sagged below the
+  detector's trip and the hold-on cycled with a 1.4 us period (stability
+  bench, ss_cold, 50 uA, 62 % overshoot).
+
+Branch charged below VSS at enable
+  With EN low GNDCP sits near VDD - 0.5 V. When the hold-on pulls it to VSS,
+  the 5 pF Miller capacitor pulled the held branch to -1.85 V and the gate
+  node to -0.7 V; at the end of the hold-on the gate followed and the pass
+  device turned off (scratch, ss_cold). Fix: pass_stage grounds GNDCP while
+  EN is low, so the branch starts uncharged.
+
+Limiter without authority over a held gate
+  With the gate held by a diode and 40 uA, the limiter's 1:20 replica diode
+  in parallel moved the pass current by a few per cent, and VOUT rose to
+  4.25 V at ff_hot, 0 uA, during the armed window (scratch). Fix: the
+  limiter's switch pulls the gate to VSS. The final hand-over: during the
+  armed window the Miller branch is open and held at the VGS that carries
+  about 200 uA, the gate is held at the same level (both 40 uA into 1:5
+  diodes), and the limiter cuts the gate while VOUT is above its trip. The
+  branch closes when ARM falls, with Cc charged near its regulation voltage.
+
+Pre-regulator and detector
+--------------------------
+
+Native gate over the limit
+  The first sizing of the new prereg put the native's gate at 5.49 V at ss,
+  3.6 V, with VOUT at VDD + 3.8 V: the 40/1 replica was narrow and the short
+  bias device let the current grow with VOUT. Fix: an 80/1 replica and a
+  400/1 follower at the same current density, L = 8 bias devices, a 2/1 NMOS
+  diode and about 1 uA of bias.
+
+Two-diode bias
+  A bias of two stacked diodes with a cascoded sink gained 20 mV of gate
+  margin but fell to 0.24 uA at ss_cold, 2.7 V, leaving VAMP at 0.94 V and
+  the detector 0.14 V of margin. A single long diode is used.
+
+Detector trip too close to VAMP
+  A 6/1 detector tripped at 0.86 V at ss_cold against a VAMP of 0.94 to
+  1.0 V, because its weak-inversion VGS spreads about 0.28 V over corners.
+  Fix: 24/1, which trips at 0.80 V (ss_cold) and 0.51 V (ff_hot).
+
+Slow restore of the hold-on
+  With a 3 MOhm resistor pulling READY down, the hold-on returned 242 ns
+  after VOUT was pulled down (tt): the resistor's own capacitance made a
+  200 ns time constant. Fix: six 0.42/20 NMOS in series, gates on VDD, for
+  66 to 113 ns.
+
+Detector leakage with EN low
+  The detector's drain junction in its p-well on VDD conducts through its
+  pull-up resistor while VOUT sits below VDD: 42 nA from VDD into VOUT at
+  ff_hot (11 nA at tt). It counts against the disabled current, which stays
+  under its limit, and is left as it is.
+
+Limiter
+-------
+
+Ratioed latch did not flip
+  The arming latch from ARM into the VAMP domain was pulled down through the
+  bias switch and diode against a PMOS, stuck at ss_cold and drew 29 uA.
+  Fix: a cross-coupled level shifter with NMOS inputs.
+
+Slow and costly disarm
+  The reference resistor's end capacitance (about 185 fF) recharged from VAMP
+  for 1.5 to 2 us after ARM fell, with crowbar peaks of 19 uA. Fix: RBOT is
+  precharged at once, BN pulled low and N1 held high while disarmed.
+
+False trip at enable
+  With VAMP at VDD - 1.1 V and X at VDD - 1 V, the VDD-side input had no
+  headroom, the X side took the tail current and the limiter pulled GATE to
+  2.16 V against the hold-on (tt). Fix: a 1/0.5 NMOS from VDD holds N1 at or
+  above min(VAMP, VDD - VT).
+
+Trip window
+  A pair ratio of 4 gave 61 to 81 mV and 3 gave 51 to 65 mV. The 7:2 pair
+  centres it at 57 to 74 mV.
+
+Drawn core
+----------
+
+Integer division in the layout script
+  Tcl's 5 / 2 gave 2 and put the gate strap 0.5 um too high (Magic met1.2).
+  Fixed with floating-point division.
+
+Metal 3 pads
+  The lone metal 3 pads of the stacked vias were 0.38 um square (met3.6).
+  Fixed with 0.5 x 0.5 um pads.
+
+High-voltage tap ring
+  The kit's high-voltage substrate ring leaves a marker strip narrower than
+  0.6 um (KLayout hvi.1). The outer VSS ring uses the low-voltage ring.
+
+Stimulus cells without layout
+  Listing phase_gen, cap_driver and pump_wells in the core's configuration
+  without layouts failed core_drive. Only pump_core is listed; the bench
+  includes the three netlists from ``build/netlist``.
+
+MIM size
+  The kit generator's dialog caps a MIM at 30 um, against the schematic's
+  31.6 um. The draw procedure itself draws 31.6 um, and neither DRC deck
+  objects.
+
+Well areas
+  The drawn deep n-well islands with their n-well rings cover 88 um2 (first
+  switch) and 106 um2 (diode switch), against 120 and 170 um2 assumed in
+  pump_wells, which now carries the drawn figures.
 
 Devices and models
 ------------------

@@ -74,6 +74,18 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 -150 0 0 {name=MI1N L=0.5 W=1 nf=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 -350 0 1 {name=MI1P2 L=1 W=0.42 nf=1 model=pfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -350 0 1 {name=l40 sig_type=std_logic lab=EN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 -60 0 0 {name=MI1N2 L=0.5 W=1 nf=1 model=nfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 960 -60 0 0 {name=l41 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1000 -150 0 1 {name=l42 sig_type=std_logic lab=VSS}
+T {with EN: EN low discharges the arming delay, so every enable arms the limiter} 780 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1180 -350 0 0 {name=MH1P L=0.5 W=1 nf=1 model=pfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -148,7 +160,10 @@ C {opin.sym} 2520 -250 0 0 {name=p26 lab=ARM}
 N -300 -760 0 -760 {lab=}
 N 0 -760 220 -760 {lab=}
 N 880 -450 1000 -450 {lab=}
-N 1000 -450 1200 -450 {lab=}
+N 1000 -450 1060 -450 {lab=}
+N 1060 -450 1200 -450 {lab=}
+N 1060 -450 1060 -380 {lab=}
+N 1060 -350 1060 -380 {lab=}
 N 1200 -450 1340 -450 {lab=}
 N 1340 -450 1600 -450 {lab=}
 N 1600 -450 1850 -450 {lab=}
@@ -198,8 +213,9 @@ N 700 -400 700 -250 {lab=}
 N 700 -250 940 -250 {lab=}
 N 1000 -380 1000 -450 {lab=}
 N 1000 -350 1000 -380 {lab=}
-N 1000 -150 1000 -120 {lab=}
-N 1000 -120 1000 500 {lab=}
+N 1000 -120 1000 -90 {lab=}
+N 1000 -30 1000 500 {lab=}
+N 1000 -60 1000 -30 {lab=}
 N 1000 -320 1000 -250 {lab=}
 N 1000 -250 1000 -180 {lab=}
 N 960 -350 940 -350 {lab=}
@@ -218,7 +234,9 @@ N 1200 -280 1200 -180 {lab=}
 N 1200 -120 1200 -80 {lab=}
 N 1200 -50 1200 -20 {lab=}
 N 1200 -20 1200 500 {lab=}
-N 1000 -250 1120 -250 {lab=}
+N 1000 -250 1060 -250 {lab=}
+N 1060 -250 1120 -250 {lab=}
+N 1060 -320 1060 -250 {lab=}
 N 1120 -250 1120 -350 {lab=}
 N 1120 -350 1160 -350 {lab=}
 N 1120 -250 1120 -150 {lab=}

@@ -7,11 +7,11 @@ E {}
 T {pass device with its Miller capacitor: the second stage of the error amplifier} -200 -520 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 400 0 0 {name=p2 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -250 0 0 {name=MHOLD L=0.5 W=2 nf=1 model=pfet_g5v0d10v5
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -250 0 0 {name=MHOLD L=2 W=1 nf=1 model=pfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-T {hold-on: gate to VDD, pass device in triode} -60 -295 0 0 0.2 0.2 {}
+T {hold-on: gate to VDD in about 50 ns, pass device in triode} -60 -295 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -250 0 0 {name=p3 lab=HOLDB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 200 0 0 {name=MOFF L=1 W=1 nf=1 model=nfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -55,26 +55,33 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 T {1:5 of the pass device: 200 uA at 40 uA} 570 105 0 0 0.2 0.2 {}
 C {lab_pin.sym} 550 150 0 0 {name=l13 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 530 280 0 0 {name=MHS L=0.5 W=2 nf=1 model=nfet_g5v0d10v5
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 530 250 0 0 {name=MHS L=0.5 W=2 nf=1 model=nfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {ipin.sym} 430 280 0 0 {name=p14 lab=ARM}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 530 340 0 0 {name=MHS2 L=0.5 W=2 nf=1 model=nfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+T {always on: the same stack as the gate diode} 570 295 0 0 0.2 0.2 {}
+C {lab_pin.sym} 550 250 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 510 340 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {ipin.sym} 430 250 0 0 {name=p16 lab=ARM}
 C {sky130_fd_pr/res_high_po.sym} -240 -320 0 0 {name=RG W=1 L=110 model=res_high_po spiceprefix=X mult=1}
 T {40 uA} -220 -365 0 0 0.2 0.2 {}
-C {lab_pin.sym} -260 -320 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -260 -320 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -260 -180 0 0 {name=MGB L=0.5 W=2 nf=1 model=pfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} -240 -180 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -280 -180 0 1 {name=l17 sig_type=std_logic lab=ARMB}
+C {lab_pin.sym} -240 -180 0 0 {name=l18 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -280 -180 0 1 {name=l19 sig_type=std_logic lab=ARMB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 330 150 0 0 {name=MG L=1 W=16 nf=4 model=nfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 T {same level as MHD: about 200 uA in the pass device} 370 105 0 0 0.2 0.2 {}
-C {lab_pin.sym} 350 150 0 0 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 350 150 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 330 250 0 0 {name=MGS1 L=0.5 W=2 nf=1 model=nfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -83,15 +90,9 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 330 340 0 0 {name=MGS2 L=0.5 W=2 nf=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 350 250 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 310 250 0 1 {name=l20 sig_type=std_logic lab=ARM}
-C {lab_pin.sym} 310 340 0 1 {name=l21 sig_type=std_logic lab=HOLDB}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 930 150 0 0 {name=MGND L=0.5 W=2 nf=1 model=nfet_g5v0d10v5
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-T {GNDCP to VSS with EN low} 970 105 0 0 0.2 0.2 {}
-C {lab_pin.sym} 910 150 0 1 {name=l22 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 350 250 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 310 250 0 1 {name=l22 sig_type=std_logic lab=ARM}
+C {lab_pin.sym} 310 340 0 1 {name=l23 sig_type=std_logic lab=HOLDB}
 N -300 -400 -240 -400 {lab=}
 N -240 -400 -80 -400 {lab=}
 N -80 -400 200 -400 {lab=}
@@ -100,7 +101,6 @@ N -300 400 -80 400 {lab=}
 N -80 400 350 400 {lab=}
 N 350 400 550 400 {lab=}
 N 550 400 720 400 {lab=}
-N 720 400 950 400 {lab=}
 N -80 -400 -80 -280 {lab=}
 N -80 -250 -80 -280 {lab=}
 N -200 -250 -120 -250 {lab=}
@@ -138,10 +138,11 @@ N 550 -150 550 100 {lab=}
 N 550 100 550 120 {lab=}
 N 510 150 510 100 {lab=}
 N 510 100 550 100 {lab=}
-N 550 180 550 250 {lab=}
-N 550 310 550 400 {lab=}
+N 550 180 550 220 {lab=}
 N 550 280 550 310 {lab=}
-N 430 280 510 280 {lab=}
+N 550 370 550 400 {lab=}
+N 550 340 550 370 {lab=}
+N 430 250 510 250 {lab=}
 N -240 -400 -240 -350 {lab=}
 N -240 -290 -240 -210 {lab=}
 N 350 0 350 100 {lab=}
@@ -152,6 +153,3 @@ N 350 180 350 220 {lab=}
 N 350 280 350 310 {lab=}
 N 350 370 350 400 {lab=}
 N 350 340 350 370 {lab=}
-N 950 -30 950 120 {lab=}
-N 950 180 950 400 {lab=}
-N 950 150 950 180 {lab=}

@@ -17,13 +17,28 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 T {L = 8, so the sink current barely moves with VOUT} -390 -345 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -300 0 1 {name=l5 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -180 0 0 {name=MS1 L=0.5 W=1 nf=1 model=nfet_g5v0d10v5
+C {ipin.sym} -140 -180 0 0 {name=p7 lab=EN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -590 0 0 {name=MS1 L=0.5 W=1 nf=1 model=pfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-T {off with EN low} -180 -225 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -180 0 1 {name=l6 sig_type=std_logic lab=VSS}
-C {ipin.sym} -140 -180 0 0 {name=p7 lab=EN}
+T {bias off with EN low; the resistor then rests at the diode, so it starts soft at enable} -560 -690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -220 -560 0 0 {name=MEP L=0.5 W=0.42 nf=1 model=pfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -220 -470 0 0 {name=MEN L=0.5 W=0.42 nf=1 model=nfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N -200 -530 -200 -515 {lab=}
+N -200 -515 -200 -500 {lab=}
+N -200 -515 -100 -515 {lab=}
+N -100 -515 -100 -590 {lab=}
+N -100 -590 -20 -590 {lab=}
+N -240 -560 -240 -470 {lab=}
+N -240 -470 -240 -180 {lab=}
+N -240 -180 -140 -180 {lab=}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -300 0 0 {name=MB2 L=8 W=1 nf=1 model=nfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -67,20 +82,26 @@ C {lab_pin.sym} 720 -250 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {opin.sym} 1000 -120 0 0 {name=p15 lab=VAMP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -60 0 0 {name=CV model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 T {1.8 pF} 870 -105 0 0 0.2 0.2 {}
-N -300 -640 20 -640 {lab=}
+N -300 -640 -200 -640 {lab=}
+N -200 -640 20 -640 {lab=}
+N -200 -640 -200 -590 {lab=}
+N -200 -560 -200 -590 {lab=}
 N 100 -580 220 -580 {lab=}
 N 220 -580 420 -580 {lab=}
 N 420 -580 720 -580 {lab=}
-N -300 60 20 60 {lab=}
+N -300 60 -200 60 {lab=}
+N -200 60 20 60 {lab=}
+N -200 -440 -200 60 {lab=}
+N -200 -470 -200 -440 {lab=}
 N 20 60 220 60 {lab=}
-N 20 -640 20 -530 {lab=}
+N 20 -640 20 -620 {lab=}
+N 20 -560 20 -530 {lab=}
+N 20 -590 20 -620 {lab=}
 N 20 -470 20 -380 {lab=}
 N 20 -380 20 -330 {lab=}
 N -20 -300 -20 -380 {lab=}
 N -20 -380 20 -380 {lab=}
-N 20 -270 20 -210 {lab=}
-N 20 -150 20 60 {lab=}
-N -140 -180 -20 -180 {lab=}
+N 20 -270 20 60 {lab=}
 N 20 -380 160 -380 {lab=}
 N 160 -380 160 -300 {lab=}
 N 160 -300 180 -300 {lab=}

@@ -2,9 +2,9 @@
 
 source [file join [file dirname [info script]] .. .. tcl measure.tcl]
 
-lassign [measure::averaged_column [file join $env(SIGNOFF_DIR) stability.txt] v(vout)-v(vdd) 50e-9 0 11e-6] \
+lassign [measure::averaged_column [file join $env(SIGNOFF_DIR) stability.txt] v(vout)-v(vdd) 50e-9 0 10e-6] \
     times values
 
 set initial [measure::mean_between $times $values 5.5e-6 6e-6]
-set final [measure::mean_between $times $values 10.5e-6 11e-6]
+set final [measure::mean_between $times $values 9.5e-6 10e-6]
 measure::report overshoot_pct [measure::overshoot_pct $times $values $initial $final 6e-6]

@@ -1,9 +1,9 @@
-# t_window_us: enable (1 us) to the period-averaged VOUT - VDD inside 2.2 to 2.8 V for good
+# t_window_us: enable (0.2 us) to the period-averaged VOUT - VDD inside 2.2 to 2.8 V for good
 
 source [file join [file dirname [info script]] .. .. tcl measure.tcl]
 
-lassign [measure::averaged_column [file join $env(SIGNOFF_DIR) startup.txt] v(vout)-v(vdd) 50e-9 1e-6 16e-6] \
+lassign [measure::averaged_column [file join $env(SIGNOFF_DIR) startup.txt] v(vout)-v(vdd) 50e-9 0.2e-6 15.2e-6] \
     times values
 
-set window [measure::settling_time $times $values 2.5 0.3 1e-6]
+set window [measure::settling_time $times $values 2.5 0.3 0.2e-6]
 measure::report t_window_us [expr {$window * 1e6}]
