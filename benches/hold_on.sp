@@ -33,7 +33,7 @@ rinp vdd inp 1k
 rinn vdd inn 167k
 xamp vamp 0 inp inn gate en error_amp
 rx vdd x 167k
-xlim vamp 0 x vdd gate arm ov_limit
+xlim vamp 0 x vdd gate arm holdb ov_limit
 rgndcp vdd gndcp 10k
 xpass vdd 0 gndcp gate enb holdb arm armb pass_stage
 

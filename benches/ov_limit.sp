@@ -44,7 +44,7 @@ rholdbb holdbbsrc holdbb 1k
 * copy a: X ramps to VDD + 150 mV between 1 and 3 us and back by 5 us
 vxa xasrc 0 pwl(0 {vdd} 1u {vdd} 3u {vdd+150m} 5u {vdd})
 rxa xasrc xa 167k
-xlima vampa 0 xa vdd gatea arma ov_limit
+xlima vampa 0 xa vdd gatea arma holdba ov_limit
 xampa vamp 0 inp inn gatea enamp error_amp
 rgndcpa vdd gndcpa 1k
 xpassa vdd 0 gndcpa gatea enb holdba passarm passarmb pass_stage
@@ -52,7 +52,7 @@ xpassa vdd 0 gndcpa gatea enb holdba passarm passarmb pass_stage
 * copy b: X steps by 150 mV at 1.5 us with a 1 ns edge
 vxb xbsrc 0 pwl(0 {vdd} 1.5u {vdd} 1.501u {vdd+150m})
 rxb xbsrc xb 167k
-xlimb vampb 0 xb vdd gateb armb ov_limit
+xlimb vampb 0 xb vdd gateb armb holdbb ov_limit
 xampb vamp 0 inp inn gateb enamp error_amp
 rgndcpb vdd gndcpb 1k
 xpassb vdd 0 gndcpb gateb enb holdbb passarm passarmb pass_stage

@@ -31,7 +31,7 @@ xamp vamp 0 inp inn gate en error_amp
 
 * limiter armed with EN, its last port connected by position
 rx vdd x 167k
-xlim vamp 0 x vdd gate en ov_limit
+xlim vamp 0 x vdd gate en vdd ov_limit
 
 * pass stage in regulation: hold-on off, Miller branch closed
 rgndcp vdd gndcp 10k

@@ -498,3 +498,71 @@ and was checked by simulation only.
   enable cannot charge the Miller branch below VSS.
 * The detector trips at VAMP - VDD of 0.51 V (ff_hot) to 0.80 V (ss_cold);
   READY rises at VOUT - VDD of 1.23 V to 1.64 V (hold_on bench).
+
+Review of the built loop
+------------------------
+
+The changes above were reviewed by one more reviewer who had no part in them,
+from the netlists, a sign-off run in progress, scratch runs of the final cells
+and leaf-cell runs of the reviewer's own. The whole rail was not simulated in
+this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - At enable the hold-on PMOS pulled GATE from 0 to 3.5 V in 4 ns, and the
+       node between the output mirror and its cascode in error_amp swung to
+       -4.7 V: 6.4 V gate to drain on the mirror device (6.28 to 6.41 V in the
+       stress bench). A 20 ns edge gives 1.6 V; it is the charge model of two
+       off L = 8 um devices in series, but the row fails either way.
+     - blocks oxide_stress at every corner
+     - The hold-on PMOS is 1/2 instead of 2/0.5, for an edge near 50 ns.
+     - oxide_stress; holdon_restore
+   * - M2
+     - READY was not gated by EN and VAMP keeps its charge while disabled, so
+       a re-enable within about 2 us skipped both the hold-on and the armed
+       window, and the output peaked at 3.66 V (ff_hot) before undershooting
+       to 2.11 V.
+     - the start sequence does not run on a quick re-enable
+     - READY's inverter is a NAND with EN, so EN low discharges the arming
+       delay and every enable arms the limiter and holds the gate.
+     - stress bench (re-enable after 2 us); stress_started
+   * - M3
+     - Grounding GNDCP with EN low put VOUT across C2: 5.26 V at ff_hot within
+       0.3 us of the disable, against 2.5 V in regulation.
+     - over the 5.0 V range of the MIM model
+     - The GNDCP ground switch is removed; the open Miller branch recovers
+       from its enable step within the armed window.
+     - stress_mim (new row, 5.0 V)
+   * - M4
+     - The hold bias is 23, 38 and 50 uA per branch (ss_cold, tt, ff_hot), so
+       the pass device carries 262 to 630 uA in the armed window and the
+       limiter regulates by cycling. The gate sat 36 to 86 mV above the branch,
+       because its diode had one more series switch. The start-up dips to
+       2.29 to 2.35 V after ARM falls.
+     - margin of 80 to 150 mV to the 2.2 V edge
+     - The branch diode gets the same switch stack as the gate diode. The
+       VDD-dependent bias is kept, because 50 uA at ss_cold, 2.7 V needs the
+       held current to exceed 184 uA.
+     - startup, regulation and regulation_mismatch at every corner
+
+Checks that held up in this review: disabled current 0.0002 to 0.0107 uA at
+85 C; restart and power-up at 2.500 to 2.5015 V; load steps settling in 0.96
+to 1.23 us with no band crossing and the armed-window circuitry idle (ARM
+below 0.1 uV); stability overshoot 1.3 to 11.7 %; the Miller switch adding
+1.6 to 3.2 kOhm to Rz; every other new device's oxide at or below VDD, the
+native gate at 5.454 V at ss, 3.6 V.
+
+A stress run after these fixes found the native gate at 5.52 V on re-enable
+at ss, -40 C, 3.6 V: with EN low the bias node of prereg floated to VDD, and
+at enable the bias mirror delivered a burst into the chain. The bias
+resistor is now switched at its top by a PMOS, so the bias node rests at the
+diode while disabled and starts from there.
+

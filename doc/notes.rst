@@ -121,6 +121,42 @@ Limiter without authority over a held gate
   diodes), and the limiter cuts the gate while VOUT is above its trip. The
   branch closes when ARM falls, with Cc charged near its regulation voltage.
 
+Cascode node swung below VSS at a fast gate edge
+  The hold-on PMOS (2/0.5) lifted GATE by 3.5 V in 4 ns, and the node
+  between the first stage's output mirror and its cascode, both off and of
+  L = 8 um, swung to -4.7 V in the charge model, 6.4 V across the mirror's
+  oxide (stress bench, every corner). With a 20 ns edge it stays at 1.6 V.
+  Fix: the hold-on PMOS is 1/2, for an edge near 50 ns.
+
+Quick re-enable skipped the start sequence
+  READY stayed high through a 2 us disable, because VAMP keeps its charge,
+  so neither the hold-on nor the armed window ran at the re-enable and the
+  output peaked at 3.66 V at ff_hot. Fix: READY's inverter in hold_on is a
+  NAND with EN, which discharges the arming delay while EN is low.
+
+GNDCP grounded at disable overstressed C2
+  A switch that grounded GNDCP while EN was low put VOUT across C2 right
+  after a disable, 5.26 V at ff_hot. It was removed; the open Miller branch
+  recovers from the enable step within the armed window.
+
+Bias burst in prereg at re-enable
+  With EN low the bias node of prereg floated to VDD through its 2 MOhm
+  resistor, and at enable the mirror delivered a burst into the chain that
+  lifted the native's gate to 5.52 V (stress bench, ss, -40 C, 3.6 V). An EN
+  switch between the resistor and the node made it worse, because the
+  resistor's own capacitance, charged to VDD, dumped into the node. Fix: a
+  PMOS switches the resistor at its top, so the bias node rests at the
+  diode while disabled.
+
+CI time over budget
+  The first sign-off run of this loop took 369 CPU-minutes (50 minutes on 8
+  cores), about 25 CPU-seconds for each microsecond of a rail transient,
+  because the clock edges hold the time step near 0.25 ns and 268 BSIM4
+  devices are evaluated at each step. Fix: benches start 0.2 us after time
+  zero and hold each level no longer than their rows need, and the
+  simulator runs with device bypass and tolerances of 0.1 nA, 10 uV and
+  0.1 fC, which cut a 4 us start-up from 102 to 56 CPU-seconds.
+
 Pre-regulator and detector
 --------------------------
 
@@ -171,6 +207,15 @@ False trip at enable
   headroom, the X side took the tail current and the limiter pulled GATE to
   2.16 V against the hold-on (tt). Fix: a 1/0.5 NMOS from VDD holds N1 at or
   above min(VAMP, VDD - VT).
+
+Limiter fought the hold-on at low VAMP
+  In the rail, ARM rises with EN while VAMP is still near VDD - 1 V. The
+  comparator then has no headroom, its output rests in the tripped state,
+  and its switch pulled GATE down against the hold-on PMOS, so the pump
+  started at part amplitude (load-step bench, ss_cold, scratch copy with
+  internal nodes). Fix: a series NMOS gated by HOLDB opens the limiter's
+  switch while the hold-on is active; the limiter acts only after the
+  hand-over, while ARM is still high.
 
 Trip window
   A pair ratio of 4 gave 61 to 81 mV and 3 gave 51 to 65 mV. The 7:2 pair

@@ -19,7 +19,7 @@ xsense VOUT X REFN VDD VSS ENB sense_pair
 xprereg VOUT VDD VSS EN VAMP prereg
 xhold VOUT VAMP VDD VSS EN HOLDB ARM ARMB hold_on
 xamp VAMP VSS VDD X GATE EN error_amp
-xlimit VAMP VSS X VDD GATE ARM ov_limit
+xlimit VAMP VSS X VDD GATE ARM HOLDB ov_limit
 xpass VDD VSS GNDCP GATE ENB HOLDB ARM ARMB pass_stage
 
 * wiring between blocks, estimated from the floor plan

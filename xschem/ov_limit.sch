@@ -126,6 +126,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 T {overrides the hold network of the pass gate} 2140 -345 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 -300 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -40 0 0 {name=MSX L=0.5 W=4 nf=1 model=nfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 2120 -40 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {ipin.sym} 2000 -40 0 0 {name=p61 lab=HOLDB}
+T {open during the hold-on, when the comparator has no headroom yet} 2140 -85 0 0 0.2 0.2 {}
 C {opin.sym} 2280 -420 0 0 {name=p17 lab=GATE}
 N -560 -630 -560 -570 {lab=}
 N -560 -570 -560 -510 {lab=}
@@ -216,7 +223,8 @@ N 1900 -370 1900 -300 {lab=}
 N 1900 -300 1900 -230 {lab=}
 N 1900 -300 2080 -300 {lab=}
 N 2120 -270 2120 -110 {lab=}
-N 2120 -110 2120 -10 {lab=}
+N 2120 -110 2120 -70 {lab=}
+N 2000 -40 2080 -40 {lab=}
 N 2120 -330 2120 -420 {lab=}
 N 2120 -420 2280 -420 {lab=}
 N -560 -690 -560 -760 {lab=}

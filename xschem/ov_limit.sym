@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 120 {}
-L 4 80 120 -80 120 {}
-L 4 -80 120 -80 -20 {}
+L 4 80 -20 80 140 {}
+L 4 80 140 -80 140 {}
+L 4 -80 140 -80 -20 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VAMP dir=inout}
 T {VAMP} -75 -5 0 0 0.2 0.2 {}
@@ -29,5 +29,8 @@ T {GATE} -75 75 0 0 0.2 0.2 {}
 L 4 -100 100 -80 100 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=ARM dir=in}
 T {ARM} -75 95 0 0 0.2 0.2 {}
+L 4 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=HOLDB dir=in}
+T {HOLDB} -75 115 0 0 0.2 0.2 {}
 T {@symname} 0 -45 0 0 0.3 0.3 {hcenter=true}
-T {@name} 0 125 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 145 0 0 0.2 0.2 {hcenter=true}
