@@ -44,6 +44,7 @@ check: netlist layout
 	done; \
 	echo; echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'; \
 	echo; echo "CI took $$(( $$(date +%s) - start )) s"; \
+	echo "CPU time of the checks (user, system): $$(times | tail -n 1)"; \
 	echo "own tests: $$(tail -n 1 build/tests.log)"; \
 	for config in $(CONFIGS); do \
 	  echo "$$(basename $$config .toml): $$(tail -n 1 build/$$(basename $$config .toml).signoff.log)"; \

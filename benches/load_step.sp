@@ -1,4 +1,5 @@
-* load_step: 5 to 50 uA and back with 100 ns edges, each level held 6 us after 4 us of start-up
+* load_step: 5 to 50 uA and back with 100 ns edges, each level held 6 us after 6 us of start-up;
+* the load starts with the enable, as in the start-up bench, so VOUT is never pulled below VSS
 
 .include ../spice/rail.spice
 .param iload=0
@@ -12,14 +13,14 @@ ren en_src en 1k
 
 xrail vdd 0 en clk refn vout rail
 cload vout 0 20p
-istep vout 0 PWL(0 5u 4u 5u 4.1u 50u 10u 50u 10.1u 5u)
+istep vout 0 PWL(0 0 0.2u 0 0.3u 5u 6u 5u 6.1u 50u 12u 50u 12.1u 5u)
 
-.tran 0.5n 16u
+.tran 0.5n 18u
 .control
 set wr_singlescale
 set wr_vecnames
 run
-meas tran ripple_v pp v(vout) from=3.5u to=4u
+meas tran ripple_v pp v(vout) from=5.5u to=6u
 let light_ripple_mv = ripple_v * 1000
 print light_ripple_mv
 wrdata load_step.txt v(vout)-v(vdd)

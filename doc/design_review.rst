@@ -222,8 +222,8 @@ the rebuilt loop that covers each case.
      - The load-step bench started 3 us before the step from an initial
        condition and was not settled there.
      - the step rows measured from an unsettled state
-     - The bench settles for 4 us and prints the ripple just before the
-       step.
+     - The load starts with the enable, the bench settles for 6 us, and it
+       prints the ripple over the 0.5 us just before the step.
      - light_ripple
    * - R18
      - ov_limit's bench fed no row, so CI never ran it.
@@ -495,7 +495,8 @@ and was checked by simulation only.
 * ov_limit pulls the gate to VSS instead of to a 1:20 replica diode, which
   had no effect against the held gate.
 * pass_stage grounds GNDCP while EN is low, so the hold-on's drop of GNDCP at
-  enable cannot charge the Miller branch below VSS.
+  enable cannot charge the Miller branch below VSS (removed again after the
+  next review, M3).
 * The detector trips at VAMP - VDD of 0.51 V (ff_hot) to 0.80 V (ss_cold);
   READY rises at VOUT - VDD of 1.23 V to 1.64 V (hold_on bench).
 
@@ -566,3 +567,8 @@ at enable the bias mirror delivered a burst into the chain. The bias
 resistor is now switched at its top by a PMOS, so the bias node rests at the
 diode while disabled and starts from there.
 
+Two later changes were checked by simulation only. ov_limit's switch has a
+series NMOS gated by HOLDB, so the limiter, whose comparator has no headroom
+while VAMP is low, cannot pull the gate down against the hold-on. The
+simulator's device bypass was turned off, because it moved the stability
+figure at ss_cold, 50 uA from 11.1 to 26.7 % (``doc/notes.rst``).

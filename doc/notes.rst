@@ -154,8 +154,23 @@ CI time over budget
   because the clock edges hold the time step near 0.25 ns and 268 BSIM4
   devices are evaluated at each step. Fix: benches start 0.2 us after time
   zero and hold each level no longer than their rows need, and the
-  simulator runs with device bypass and tolerances of 0.1 nA, 10 uV and
-  0.1 fC, which cut a 4 us start-up from 102 to 56 CPU-seconds.
+  simulator runs with tolerances of 0.1 nA, 10 uV and 0.1 fC.
+
+Device bypass changed the loop's step response
+  With ngspice's device bypass on as well, a 4 us start-up took 56 instead
+  of 102 CPU-seconds, but the stability bench at ss_cold and 50 uA read
+  26.7 and 28.3 % overshoot (two sign-off runs) against 11.1 % with bypass
+  off and the same tolerances (stability bench, ss_cold, iload = 50 uA). A
+  simulator shortcut that moves a judged figure by a factor of 2.5 is not
+  kept: bypass is off.
+
+Load-step bench pulled VOUT below VSS
+  The bench's 5 uA sink ran from time zero, so before enable it pulled VOUT
+  to -0.73 V at ss_cold, and VAMP with it. The start-up that followed took
+  until 3.8 us after enable, and the ripple window 3.5 to 4 us read 230 to
+  366 mV there. Fix: the load starts with the enable, as in the start-up
+  bench, and the step comes 6 us after enable, when the loop has settled
+  from the hand-over at every corner.
 
 Pre-regulator and detector
 --------------------------
