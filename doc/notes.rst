@@ -343,3 +343,57 @@ Top cell not a subcircuit
   xschem comments out the ``.subckt`` line of the top cell by default, so the
   netlists could not be included by hand. ``xschem/xschemrc`` sets
   ``top_is_subckt``.
+
+Crossings of the specification's ranges
+---------------------------------------
+
+Each block bench was run once outside CI with ``build/crossings.toml``, a
+copy of the block benches with the corners below and no rows (``signoff sim
+build/crossings.toml BENCH --corner C``, schematic, options
+``reltol=1e-3 method=gear``): ss_cold_27 (ss, -40 C, 2.7 V, high R and C),
+ss_cold_36 (ss, -40 C, 3.6 V, high R and C), ff_hot_27 (ff, 85 C, 2.7 V, low
+R and C), ff_hot_highrc (ff, 85 C, 3.6 V, high R and C) and ss_cold_lowrc
+(ss, -40 C, 2.7 V, low R and C). The figures against the limits of the own
+rows, lowest to highest over the five crossings:
+
+========================  ===================  ==================
+Figure                    Five crossings       Row limit
+========================  ===================  ==================
+amp gain_db               53.3 to 78.7 dB      at least 60 (tt)
+amp offset_mv             -0.24 to -0.03 mV    (sigma row at tt)
+driver swing_pct          98.5 to 99.3 %       at least 90
+driver edge_ns            0.79 to 4.14 ns      at most 5
+prereg vamp_minus_vdd     0.801 to 1.020 V     0.8 to 1.3
+prereg native_gate_v      5.04 to 5.45 V       at most 5.5 (3.6 V)
+holdon_release_v          1.13 to 1.75 V       1.0 to 2.0
+arm_window_us             1.12 to 1.98 us      0.8 to 3
+holdon_restore_ns         63 to 117 ns         at most 300
+phase c1_gap_ns           0.89 to 1.66 ns      at least 0.5
+phase c2_gap_ns           1.39 to 1.84 ns      at least 0.5
+limit trip_mv             55.0 to 75.7 mV      33 to 100
+limit delay_ns            14.6 to 20.0 ns      at most 30
+limit idle_ua             0.0008 to 0.0016 uA  at most 0.01
+========================  ===================  ==================
+
+Every block works at every crossing, and every row that holds at its own
+corners holds there too, with two figures to watch:
+
+Amplifier gain at fast and hot
+  gain_db reads 54.0 dB at ff_hot_27 and 53.3 dB at ff_hot_highrc, against
+  77 to 79 dB when slow and cold. The row amp_gain is the specification's
+  gain budget at typical (65.4 dB) and is met there. The fall at fast and
+  hot was not traced further to a device. With the pump's
+  gain of about 2 from GNDCP to VOUT and the sense divider, 53 dB leaves a
+  set-point error of a few millivolts over the load range, inside the
+  regulation window; regulation at ff_hot is met at 0 and 50 uA. Listed, not
+  mended.
+
+Pre-regulator headroom at fast, hot and 2.7 V
+  vamp_minus_vdd reads 0.801 V at ff_hot_27, 1 mV above the row's lower
+  limit, which the row checks only at ff_hot, 3.6 V (0.822 V at
+  ff_hot_highrc). The amplifier needs about 0.1 V of VAMP headroom (review
+  of the loop plan), so the margin in function is wide. Listed, not mended.
+
+The hold_on bench's disabled VOUT current at fast and hot reads -41 and
+-32 nA, the leakage of the detector's path from VOUT; the rail's
+disabled_current row, at 85 C, is met.
