@@ -375,8 +375,9 @@ limit delay_ns            14.6 to 20.0 ns      at most 30
 limit idle_ua             0.0008 to 0.0016 uA  at most 0.01
 ========================  ===================  ==================
 
-Every block works at every crossing, and every row that holds at its own
-corners holds there too, with two figures to watch:
+Every block works at every crossing, and every limit in the table holds
+there except the amplifier's gain, whose row is judged at typical alone.
+Two figures to watch:
 
 Amplifier gain at fast and hot
   gain_db reads 54.0 dB at ff_hot_27 and 53.3 dB at ff_hot_highrc, against
