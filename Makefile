@@ -44,7 +44,8 @@ check: netlist layout
 	done; \
 	echo; echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'; \
 	echo; echo "CI took $$(( $$(date +%s) - start )) s"; \
-	echo "CPU time of the checks (user, system): $$(times | tail -n 1)"; \
+	{ times; } > build/times.txt; \
+	echo "CPU time of the checks (user, system): $$(tail -n 1 build/times.txt)"; \
 	echo "own tests: $$(tail -n 1 build/tests.log)"; \
 	for config in $(CONFIGS); do \
 	  echo "$$(basename $$config .toml): $$(tail -n 1 build/$$(basename $$config .toml).signoff.log)"; \

@@ -14,7 +14,8 @@ xrail vdd 0 en clk refn vout rail
 cload vout 0 20p
 iload vout 0 {iload}
 
-.tran 0.5n 3u
+* steps of at most 2 ns between clock edges; the edges set their own, shorter steps
+.tran 0.5n 3u 0 2n
 .meas tran idd_avg avg i(vdd) from=2u to=3u
 .meas tran idd_ua param='-idd_avg*1e6'
 

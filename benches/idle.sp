@@ -27,7 +27,8 @@ xwellsf vddf 0 n1a n1b pump_wells
 xtankf voutf vddf tank_cap
 voutf voutf 0 {vdd+2.5}
 
-.tran 0.5n 6u
+* steps of at most 2 ns between clock edges; the edges set their own, shorter steps
+.tran 0.5n 6u 0 2n
 .meas tran idd_avg avg i(vdd) from=5u to=6u
 .meas tran iddf_avg avg i(vddf) from=5u to=6u
 .meas tran idd_zero_ua param='-idd_avg*1e6'

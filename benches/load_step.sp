@@ -15,7 +15,8 @@ xrail vdd 0 en clk refn vout rail
 cload vout 0 20p
 istep vout 0 PWL(0 0 0.2u 0 0.3u 5u 6u 5u 6.1u 50u 12u 50u 12.1u 5u)
 
-.tran 0.5n 18u
+* steps of at most 2 ns between clock edges; the edges set their own, shorter steps
+.tran 0.5n 18u 0 2n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -13,7 +13,8 @@ xrail vdd 0 en clk refn vout rail
 cload vout 0 20p
 iload vout 0 {iload}
 
-.tran 0.5n 15u
+* steps of at most 2 ns between clock edges; the edges set their own, shorter steps
+.tran 0.5n 15u 0 2n
 .meas tran vout_minus_vdd avg par('v(vout)-v(vdd)') from=14.95u to=15u
 
 .end

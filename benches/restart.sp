@@ -20,7 +20,8 @@ spull vout vpd pull 0 pullswitch
 rpull vpd vdd 1k
 .model pullswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-.tran 0.5n 15u
+* steps of at most 2 ns between clock edges; the edges set their own, shorter steps
+.tran 0.5n 15u 0 2n
 .control
 run
 let vdiff = v(vout) - v(vdd)

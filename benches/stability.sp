@@ -14,7 +14,8 @@ xrail vdd 0 en clk refn vout rail
 cload vout 0 20p
 iload vout 0 PWL(0 0 0.2u 0 0.3u {iload})
 
-.tran 0.5n 10u
+* steps of at most 2 ns between clock edges; the edges set their own, shorter steps
+.tran 0.5n 10u 0 2n
 .control
 set wr_singlescale
 set wr_vecnames

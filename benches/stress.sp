@@ -15,7 +15,8 @@ xrail vdd 0 en clk refn vout rail
 cload vout 0 20p
 iload vout 0 {iload}
 
-.tran 0.5n 13u
+* steps of at most 2 ns between clock edges; the edges set their own, shorter steps
+.tran 0.5n 13u 0 2n
 .control
 set wr_singlescale
 set wr_vecnames

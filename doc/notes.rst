@@ -164,6 +164,19 @@ Device bypass changed the loop's step response
   simulator shortcut that moves a judged figure by a factor of 2.5 is not
   kept: bypass is off.
 
+CI time with bypass off
+  The clean-clone CI run with bypass off took 1966 s on 8 cores and 238
+  CPU-minutes, 112 of them in the 18 start-up runs; on 2 cores that is about
+  two hours. Two changes that leave the figures in place were kept, from
+  3 us of the start-up bench at tt and 50 uA (scratch runs, one process
+  each): the KLU sparse solver (results equal to 6 digits) and a largest
+  time step of 2 ns instead of the 0.5 ns that the print step implied
+  (VOUT - VDD 2.51707 against 2.51694 V, ripple 29.72 against 29.58 mV).
+  Together they cut that run from 53.4 to 40.0 CPU-seconds. The stability
+  bench at ss_cold, 50 uA then reads 11.59 % against 11.11 %. Trapezoidal
+  integration cut it to 29.6 s but moved the ripple to 28.0 mV, and a
+  largest step of 5 ns moved VOUT by 1 mV; neither was kept.
+
 Load-step bench pulled VOUT below VSS
   The bench's 5 uA sink ran from time zero, so before enable it pulled VOUT
   to -0.73 V at ss_cold, and VAMP with it. The start-up that followed took
