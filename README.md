@@ -2,7 +2,7 @@
 
 A charge-pump rail for the gates of the T/R antenna switch of a 2.4 GHz radio. It holds VOUT at VDD + 2.5 V for loads up to 50 uA over VDD 2.7 to 3.6 V and -40 to 85 C, without trim, and drives 20 pF of switch gates and decoupling. Two anti-phase, two-stage Dickson chains on cap_mim_m3_1 capacitors are clocked at 20 MHz between VDD and a floating ground, GNDCP. The rail regulates the clock amplitude VDD - GNDCP instead of clamping its output, so at zero load the pump draws little more than what it delivers. All devices are 5 V devices of the kit (nfet_g5v0d10v5, pfet_g5v0d10v5, nfet_05v0_nvt), with cap_mim_m3_1 and res_high_po passives.
 
-The technique follows F. Bîzîitu, "On-chip 500uA at 5V above battery Dual-Chain Dickson Charge Pump with Regulated Clock Supply", CAS 2013, section II.
+The technique follows F. Bîzîitu, "On-chip 500uA at 5V above battery Dual-Chain Dickson Charge Pump with Regulated Clock Supply", CAS 2013, section II: the Miller capacitor spans the pass transistor, so the dominant pole sits at the pass gate and GNDCP is held as a voltage, while the pump's own output pole closes the outer loop.
 
 ## Block diagram
 
@@ -10,19 +10,22 @@ The technique follows F. Bîzîitu, "On-chip 500uA at 5V above battery Dual-Chai
  VDD ─┬───────────────┬────────────────────────────┬───────────────┐
       │               │                            │               │
  CLK ─┤ phase_gen ────┤ cap_driver x4 ── P1A P2A ── pump_core ──────┴── VOUT ── tank_cap ── VDD
- EN  ─┤ C1 phases:    │ (last stage     P1B P2B    N1A N1B ── pump_wells  │
-      │ highs apart;  │  VDD/GNDCP)                                       ├── sense_pair: Rsense VOUT-X,
-      │ C2 phases:    │                                                   │   Rref X-REFN, EN switch
-      │ lows apart    GNDCP                                               │
-      │               │                                                   │
-      │         pass_stage ◄── GATE ──┬── error_amp ◄── VAMP ── prereg ◄──┘
-      │         (1:20 replica,        │   INN = X, INP = VDD   (native follower)
-      │          start-up pull-up,    └── ov_limit (X above VDD + 70 mV pulls GATE
-      │          GNDCP decoupling)         to one pass-device VGS)
+ EN  ─┤ C1 phases:    │ (last stage     P1B P2B    (drawn, Magic)  │
+      │ highs apart;  │  VDD/GNDCP)     N1A N1B ── pump_wells      ├── sense_pair: Rsense VOUT-X,
+      │ C2 phases:    │                                            │   Rref X-REFN, EN switch
+      │ lows apart    GNDCP                                        │
+      │               │                                            ├── prereg (native follower) ── VAMP
+      │         pass_stage ◄── GATE ◄─┬── error_amp (from VAMP) ◄──┤   INN = X, INP = VDD
+      │         NMOS pass device,     ├── ov_limit (armed by ARM: X above VDD + 55 to 76 mV
+      │         Miller Cc + Rz across │   pulls GATE to VSS)
+      │         it, 20 pF GNDCP-VDD   └── hold_on (from VDD: HOLDB pulls GATE to VDD while
+      │                                   VAMP lacks headroom; ARM for about 1.5 us after)
  VSS ─┴── bench: REFN held 1.25 V below VDD by its own source; 20 pF and the load current on VOUT
 ```
 
-The amplifier holds X, the junction of Rsense (500 kOhm) and Rref (250 kOhm), at VDD, so VOUT - VDD = 1.25 V x Rsense/Rref. Its output is a current into the diode of a 1:20 replica of the pass device, which sinks the pump's input current from GNDCP. For about 4 us after EN rises, a timed pull-up in pass_stage feeds the replica, so the pump starts at full amplitude while the amplifier has no supply yet. ov_limit pulls GATE down within about 20 ns if VOUT - VDD passes about 2.7 V.
+The amplifier holds X, the junction of Rsense (500 kOhm) and Rref (250 kOhm), at VDD, so VOUT - VDD = 1.25 V x Rsense/Rref. error_amp is a symmetrical OTA with an NMOS input pair and cascoded outputs (Gm about 30 uS); its second stage is the pass device in pass_stage, an NMOS of W = 80 um that sinks the pump's input current from GNDCP, with a 5 pF MIM capacitor in series with 97 kOhm from its gate to GNDCP. prereg feeds the amplifier and the limiter from VOUT, about 1 V above VDD.
+
+Start-up and restart: hold_on is powered from VDD and has no timer. While EN is high and VAMP lacks headroom (VOUT - VDD below about 1.1 to 1.8 V), it pulls the pass gate to VDD, so the pass device is in triode, GNDCP sits near VSS and the pump runs at full amplitude. When VAMP has headroom the hold-on releases, and ARM stays high for a further 1.1 to 2.0 us. While ARM is high the Miller branch is open and held, the gate is held at the same level, and ov_limit cuts the gate to VSS while VOUT is above its trip. When ARM falls the branch closes and the loop regulates; ov_limit is then disarmed, so a load release is left to the loop. Any later fall of VOUT that takes the headroom away starts the hold-on again.
 
 ## Ports
 
@@ -37,40 +40,76 @@ The amplifier holds X, the junction of Rsense (500 kOhm) and Rref (250 kOhm), at
 
 ## Results
 
-All figures come from one run of `signoff run signoff/rail.toml` on 2026-12-23, on the schematic (every block as transistors, no layout yet), on the kit's models at the corners tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, high R and C) and ff_hot (3.6 V, 85 C, low R and C). Rows in `signoff/pending` are open and printed as such.
+All figures below come from one run of `.ci/run` (which runs `signoff run signoff/rail.toml` and `signoff run signoff/core.toml`) on a clean clone of commit 0928534, on 2026-12-23, with an empty HOME; they were copied from that run's `build/signoff/rail/spec/values.csv` and `build/signoff/core/spec/values.csv`. Corners: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, high R and C) and ff_hot (3.6 V, 85 C, low R and C); a row with VDD 3.6 V or 85 C runs every corner at that supply or temperature. The netlist column says what was simulated: "rail, S+X" is the whole rail from the schematics with estimated wire loads and the pump core drawn and extracted; "block, S" is a block bench on schematics alone. Every row below is met. The only open row is model_startup (at most 15 % at tt), whose real-number model is not built yet (`signoff/pending`).
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| function_tt, 50 uA | 2.2 to 2.8 V | 2.501 |  |  | rail, S+X | met |
+| regulation, 0 uA | 2.2 to 2.8 V | 2.500 | 2.500 | 2.502 | rail, S+X | met |
+| regulation, 50 uA | 2.2 to 2.8 V | 2.501 | 2.500 | 2.501 | rail, S+X | met |
+| regulation_mismatch, 0 uA, 3sigma of 10 samples | 2.2 to 2.8 V | 2.483 / 2.518 |  |  | rail, S+X | met |
+| startup_time, 50 uA | at most 10 us | 1.257 | 0.5965 | 1.226 | rail, S+X | met |
+| ripple, 50 uA | at most 75 mV | 23.60 | 20.13 | 26.98 | rail, S+X | met |
+| load_current, 50 uA | at most 600 uA | 358.5 |  |  | rail, S+X | met |
+| step_settle_heavy | at most 3 us | 1.117 | 1.190 | 0.9651 | rail, S+X | met |
+| step_settle_light | at most 3 us | 0.9947 | 1.111 | 0.9610 | rail, S+X | met |
+| step_crossings_heavy | at most 1 | 0 | 0 | 0 | rail, S+X | met |
+| step_crossings_light | at most 1 | 0 | 0 | 0 | rail, S+X | met |
+| idle_ratio | at most 0.5 | 0.1111 | 0.1320 | 0.1154 | rail, S+X | met |
+| idle_current | at most 250 uA | 207.3 |  |  | rail, S+X | met (stretch) |
+| disabled_current, 85 C | at most 1 uA | 0.0099 | 0.005 | 0.0171 | rail, S+X | met |
+| stability, 0 uA | at most 20 % | 5.016 | 0.0699 | 6.012 | rail, S+X | met |
+| stability, 50 uA | at most 20 % | 7.563 | 11.59 | 4.803 | rail, S+X | met |
+| powerup, 0 uA | 2.2 to 2.8 V | 2.500 | 2.500 | 2.502 | rail, S+X | met |
+| oxide_stress, VDD 3.6 V | at most 5.5 V | 5.271 | 5.466 | 5.113 | rail, S+X | met |
+| amp_polarity | 1 | 1.000 |  |  | block, S | met |
+| amp_gain | at least 60 dB | 65.44 |  |  | block, S | met |
+| driver_low_amplitude | at least 90 % |  | 98.48 |  | block, S | met |
+| driver_low_amplitude_edge | at most 5 ns |  | 1.838 |  | block, S | met |
+| prereg_headroom | 0.8 to 1.3 V | 0.9145 | 0.9905 | 0.8432 | block, S | met |
+| prereg_gate, VDD 3.6 V | at most 5.5 V | 5.251 | 5.453 | 5.071 | block, S | met |
+| holdon_release | 1 to 2 V | 1.452 | 1.644 | 1.241 | block, S | met |
+| arm_window | 0.8 to 3 us | 1.488 | 1.880 | 1.174 | block, S | met |
+| holdon_restore | at most 300 ns | 86.11 | 66.12 | 109.2 | block, S | met |
+| holdon_steady | -0.1 to 0.1 V | 0 | 0 | -2e-06 | block, S | met |
+| arm_steady | -0.1 to 0.1 V | 7.1e-08 | 6.4e-08 | 7.8e-08 | block, S | met |
+| phase_c1_gap | at least 0.5 ns | 1.136 | 1.510 | 1.063 | block, S | met |
+| phase_c2_gap | at least 0.5 ns | 1.552 | 1.835 | 1.487 | block, S | met |
+| limit_trip | 33 to 100 mV | 66.08 | 56.41 | 74.09 | block, S | met |
+| limit_delay | at most 30 ns | 16.94 | 17.77 | 16.61 | block, S | met |
+| limit_trip_sigma, sigma of 10 samples | at most 10 mV | 3.402 |  |  | block, S | met |
+| limit_idle | at most 0.01 uA | 0.00086 | 0.00082 | 0.0016 | block, S | met |
+| amp_offset_sigma, sigma of 10 samples | at most 3 mV | 2.070 |  |  | block, S | met |
+| restart, 50 uA | 2.2 to 2.8 V | 2.500 | 2.500 | 2.501 | rail, S+X | met |
+| cold_start, 0 uA VDD 3.6 V | 2.2 to 2.8 V |  | 2.500 |  | rail, S+X | met |
+| cold_start, 50 uA VDD 3.6 V | 2.2 to 2.8 V |  | 2.500 |  | rail, S+X | met |
+| light_ripple | at most 75 mV | 10.15 | 8.838 | 10.26 | rail, S+X | met |
+| stress_started, VDD 3.6 V | 2.2 to 2.8 V | 2.500 / 2.499 | 2.488 / 2.480 | 2.502 / 2.501 | rail, S+X | met |
+| stress_mim, VDD 3.6 V | at most 5 V | 4.228 | 3.700 | 4.886 | rail, S+X | met |
+| model_startup | at most 15 % | | | | | open: no model yet |
+
+regulation_mismatch gives the mean minus and plus three sigma of 10 fixed-seed mismatch samples; stress_started gives the two enables of the stress bench. Both ripple rows are the peak to peak of VOUT, clock ripple included: ripple from 14.0 to 15.0 us after enable at 50 uA (start-up bench), light_ripple over the 0.5 us before the load step, at 5 uA (load-step bench). Transient figures are from ngspice with the kit's models, tolerances of 0.1 nA, 10 uV and 0.1 fC, the KLU solver and steps of at most 2 ns between clock edges.
+
+CI time of that run: 1514 s wall on 8 cores, 181.7 CPU-minutes (180.7 user, 1.0 system), of which the 18 start-up transients of 15.2 us (6 corner runs, 2 cold starts, 10 mismatch samples) take the largest share. This is above the aim of about 120 CPU-minutes; on 2 cores the same run would take about 95 minutes (an estimate from the CPU time, not a run). `doc/notes.rst` records what was tried.
+
+## Drawn core
+
+`layout/pump_core.tcl` draws pump_core in Magic with the kit's device generators and explicit wiring: both chains, C1 and C2 of each as cap_mim_m3_1 arrays, the first switches, the diode switches and the last switches with their bulk switches, chain B mirrored from chain A about the centre line, wells and guard rings tied as in the plan's wells table, and every port labelled on metal in the top cell. `make layout` writes `build/layout/pump_core.gds`; only the script is committed. `make layout-png` draws `doc/pump_core_layout.png` with KLayout's Python module (`layout/pump_core_png.py`).
+
+![pump_core layout](doc/pump_core_layout.png)
+
+`signoff/core.toml` checks the drawn core alone (DRC, LVS, extraction) and runs the bench `core`: the extracted core clocked at full amplitude by its phase_gen and four cap_drivers (schematics), GNDCP at VSS, VOUT held at VDD + 2.8 V by a source. In `signoff/rail.toml` the core's extraction replaces its schematic in every bench, so every row of the rail is judged with the drawn core; the other blocks are schematics with estimated wire loads.
+
+Results of `signoff run signoff/core.toml` in the same run, on the drawn and extracted core:
+
+| Check or row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt: VOUT - VDD at 50 uA, 15 us after enable | 2.2 to 2.8 V | 2.499 | | | met |
-| regulation, 0 uA | 2.2 to 2.8 V | 2.503 | 2.502 | 2.504 | met |
-| regulation, 50 uA | 2.2 to 2.8 V | 2.499 | 2.498 | 2.499 | met |
-| regulation_mismatch, 0 uA, mean +/- 3 sigma of 10 samples | 2.2 to 2.8 V | 2.420 to 2.580 | | | met |
-| startup_time at 50 uA | at most 10 us | 4.31 | 6.17 | 2.13 | met |
-| ripple at 50 uA | at most 75 mV | 22.7 | 20.2 | 26.3 | met |
-| load_current at 50 uA | at most 600 uA | 374 | | | met |
-| step_settle_heavy, 5 to 50 uA | at most 3 us | 2.71 (a) | 3.04 (a) | 2.64 | open |
-| step_crossings_heavy | at most 1 | 1 (a) | 1 (a) | 1 | open |
-| step_settle_light, 50 to 5 uA | at most 3 us | never settles | never settles | 3.39 | open |
-| step_crossings_light | at most 1 | | | 5 | open |
-| idle_ratio | at most 0.5 | 0.110 | 0.128 | 0.114 | met |
-| idle_current (stretch) | at most 250 uA | 204 | | | met |
-| disabled_current at 85 C | at most 1 uA | 0.0043 | 0.000005 | 0.0094 | met |
-| stability, 0 uA | at most 20 % | 0.0 | 44.3 | 38.3 | open |
-| stability, 50 uA | at most 20 % | 12.1 | 2.1 | 16.7 | open |
-| powerup, 15 us after the VDD ramp starts | 2.2 to 2.8 V | -1.62 | 2.38 | -2.10 | open |
-| oxide_stress at VDD = 3.6 V | at most 5.5 V | 5.46 | 4.32 | 5.41 | met |
-| model_startup | at most 15 % | | | | open: no model yet |
-| amp_polarity (own row) | +1 | +1 | | | met |
-| amp_gain (own row) | at least 60 dB | 42.2 | | | open |
-| driver_low_amplitude, swing at 1.25 V amplitude (own row) | at least 90 % | | 98.5 | | met |
-| driver_low_amplitude_edge (own row) | at most 5 ns | | 1.84 | | met |
-| prereg_headroom, VAMP - VDD (own row) | 0.8 to 1.3 V | 0.908 | 0.969 | 0.881 | met |
-| phase_c1_gap (own row) | at least 0.5 ns | 1.14 | 1.51 | 1.06 | met |
-| phase_c2_gap (own row) | at least 0.5 ns | 1.55 | 1.84 | 1.49 | met |
-
-(a) Printed by the load_step post script before it stopped on the light step of the same run, which never settles; signoff keeps no value from such a run.
-
-The supply current at full amplitude, the reference of idle_ratio, is 1.86 mA at tt. The run took 11.9 minutes on 8 cores; no single ngspice run took more than 3.5 minutes (startup, 16 us, about 140 s).
+| DRC (Magic and the kit's KLayout rules, run by signoff; density and antenna rules were not run) | no violation | no violation | | | met |
+| LVS (Netgen) | match | 16 devices and 9 ports match | | | met |
+| core_drive: current into VOUT held at VDD + 2.8 V, full amplitude | at least 50 uA | 530.8 | 352.1 | 576.1 | met |
+| area of pump_core | | 24,336 um2 (146.42 x 166.21 um) | | | |
+| extracted wiring capacitance | | 1922 fF | | | |
+| planted fault: via missing between C1A's top plate and node 1A | caught | caught by LVS | | | met |
 
 ## Layout of the repository
 
@@ -78,19 +117,18 @@ The supply current at full amplitude, the reference of idle_ratio, is 1.86 mA at
 |---|---|
 | `xschem/` | leaf cells, one xschem schematic and symbol each |
 | `spice/rail.spice` | the rail, a SPICE subcircuit of the leaf cells |
+| `layout/` | the Magic Tcl script of the pump core and the script of its PNG |
 | `benches/` | ngspice decks, one per bench, and their post-processing in `benches/post/` |
 | `tcl/measure.tcl` | period averaging, settling, band crossings, overshoot and oxide stress |
-| `tests/` | tests of the measurement procedures; `tests/faults/` holds planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `doc/` | design review table and design notes |
+| `tests/` | tests of the measurement procedures; `tests/faults/` holds the planted faults |
+| `signoff/` | the sign-off configurations, the locked limits and the list of open items |
+| `doc/` | design review table, design notes and the layout plot |
 
 ## Tools
 
-The project needs xschem, ngspice, Tcl 8.6 with tcllib, GNU make, patch and the sky130A kit under `$PDK_ROOT`. Sign-off is the `signoff` command installed on the machine (see `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
-
-Two commands do all the set-up:
+The project needs xschem, ngspice, Magic, Netgen and KLayout (the last two run by the sign-off for LVS and DRC), Tcl 8.6 with tcllib, GNU make, patch and the sky130A kit under `$PDK_ROOT`; `make layout-png` also needs the klayout module in `$PYTHON_EXE`. Sign-off is the `signoff` command installed on the machine (see `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
     make signoff    # netlists every schematic and runs the rail's sign-off
-    make check      # the test command: netlists, the Tcl tests, then signoff run on every configuration
+    make check      # the test command: netlists, the drawn core, the Tcl tests, then signoff run on every configuration
 
-`make check` is what `.ci/run` calls. It ends with a line "N passed, N failed" for the project's own tests and the verdict of each configuration, and fails on SIGNOFF FAIL. `make test` runs the Tcl tests alone.
+`make check` is what `.ci/run` calls. It ends with the open items, the wall and CPU time, a line "N passed, N failed" for the project's own tests and the verdict of each configuration, and fails on SIGNOFF FAIL. `make test` runs the Tcl tests alone.
