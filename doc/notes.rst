@@ -175,7 +175,10 @@ CI time with bypass off
   Together they cut that run from 53.4 to 40.0 CPU-seconds. The stability
   bench at ss_cold, 50 uA then reads 11.59 % against 11.11 %. Trapezoidal
   integration cut it to 29.6 s but moved the ripple to 28.0 mV, and a
-  largest step of 5 ns moved VOUT by 1 mV; neither was kept.
+  largest step of 5 ns moved VOUT by 1 mV; neither was kept. With both
+  kept, the clean-clone CI run took 1514 s and 181.7 CPU-minutes, still
+  above the aim of about 120; the count of long transients is set by the
+  locked rows and their corners.
 
 Load-step bench pulled VOUT below VSS
   The bench's 5 uA sink ran from time zero, so before enable it pulled VOUT
