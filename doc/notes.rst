@@ -178,7 +178,7 @@ CI time with bypass off
   largest step of 5 ns moved VOUT by 1 mV; neither was kept. With both
   kept, the clean-clone CI run took 1514 s and 181.7 CPU-minutes, still
   above the aim of about 120; the count of long transients is set by the
-  locked rows and their corners.
+  locked rows, the restart and cold-start rows and their corners.
 
 Load-step bench pulled VOUT below VSS
   The bench's 5 uA sink ran from time zero, so before enable it pulled VOUT
