@@ -368,7 +368,7 @@ Hold-on, detector and limiter arming
 A new cell, hold_on, decides whether the amplifier has headroom. An NMOS of
 the same kind as the pre-regulator's diode, gate on VAMP and source and
 p-well on VDD, pulls a node against a res_high_po pull-up from VOUT. When it
-sinks more than |Vtp|/R, a PMOS from VOUT turns on and, through an NMOS
+sinks more than ``|Vtp|/R``, a PMOS from VOUT turns on and, through an NMOS
 cascode whose gate is at VDD, raises READY towards VDD - VT; otherwise a
 resistor holds READY at VSS. The trip lies near VAMP - VDD = 0.7 V, reached at
 VOUT - VDD of about 1.4 to 1.6 V while VOUT rises. Every path fails safe: with
