@@ -29,7 +29,7 @@ rinp vdd inp 1k
 rinn vdd inn 167k
 xamp vamp 0 inp inn gate en error_amp
 
-* limiter armed with EN, its last port connected by position
+* limiter armed with EN, its switch enabled by HOLDB high as after the hold-on
 rx vdd x 167k
 xlim vamp 0 x vdd gate en vdd ov_limit
 
