@@ -1,14 +1,16 @@
 SHELL := /bin/bash
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+TESTBENCHES := $(basename $(notdir $(wildcard benches/*.sch)))
+DECKS := $(TESTBENCHES:%=build/benches/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory'
 
 .PHONY: all netlist layout layout-png test signoff check clean
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(DECKS)
 
 # the drawn pump core, redrawn every time since it takes a second, with the netlists
 # that its sign-off compares and simulates
@@ -22,7 +24,14 @@ layout-png: layout
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
-	$(XSCHEM) -o build/netlist -N $*.spice $<
+	$(XSCHEM) --rcfile xschem/xschemrc -o build/netlist -N $*.spice $<
+	@test -s $@
+
+# testbenches drawn in xschem, netlisted as top-level decks; the symbol of the rail
+# includes spice/rail.spice
+build/benches/%.spice: benches/%.sch benches/xschemrc xschem/xschemrc xschem/rail.sym spice/rail.spice
+	@mkdir -p build/benches $(HOME)/.xschem
+	$(XSCHEM) --rcfile benches/xschemrc -o build/benches -N $*.spice $<
 	@test -s $@
 
 # the project's own tests

@@ -1,0 +1,2 @@
+source [file dirname [file normalize [info script]]]/../xschem/xschemrc
+set top_is_subckt 0
