@@ -117,8 +117,9 @@ Results of `signoff run signoff/core.toml` in the same run, on the drawn and ext
 |---|---|
 | `xschem/` | leaf cells, one xschem schematic and symbol each |
 | `spice/rail.spice` | the rail, a SPICE subcircuit of the leaf cells |
+| `xschem/rail.sym` | the rail's symbol for xschem testbenches, which has no schematic of its own. Its netlist line is an instance of `rail`, and the netlist of a testbench that places it includes `spice/rail.spice` |
 | `layout/` | the Magic Tcl script of the pump core and the script of its PNG |
-| `benches/` | ngspice decks, one per bench, and their post-processing in `benches/post/` |
+| `benches/` | ngspice decks, one per bench, and their post-processing in `benches/post/`. The disabled bench is drawn as the xschem testbench `disabled.sch`, which `make netlist` netlists with `benches/xschemrc` as a top-level deck into `build/benches/disabled.spice` |
 | `tcl/measure.tcl` | period averaging, settling, band crossings, overshoot and oxide stress |
 | `tests/` | tests of the measurement procedures; `tests/faults/` holds the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
