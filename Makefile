@@ -27,8 +27,8 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM) --rcfile xschem/xschemrc -o build/netlist -N $*.spice $<
 	@test -s $@
 
-# testbenches drawn in xschem, netlisted as top-level decks; the symbol of the rail
-# includes spice/rail.spice
+# xschem testbenches, netlisted as top-level decks. The rail's symbol includes
+# spice/rail.spice in the deck, so both are prerequisites.
 build/benches/%.spice: benches/%.sch benches/xschemrc xschem/xschemrc xschem/rail.sym spice/rail.spice
 	@mkdir -p build/benches $(HOME)/.xschem
 	$(XSCHEM) --rcfile benches/xschemrc -o build/benches -N $*.spice $<
