@@ -6,7 +6,7 @@ DECKS := $(TESTBENCHES:%=build/benches/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlist layout layout-png test signoff check clean
+.PHONY: all netlist layout layout-png test model-test duty signoff check clean
 
 all: netlist
 
@@ -37,6 +37,23 @@ build/benches/%.spice: benches/%.sch benches/xschemrc xschem/xschemrc xschem/rai
 # the project's own tests
 test:
 	tclsh tests/all.tcl
+
+# the model's own testbench (also run by the project's tests)
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/rail_tb.vvp model/rail.sv model/rail_tb.sv
+	vvp -n build/model/rail_tb.vvp | tee build/model/rail_tb.log
+	@grep -qx 'PASS model testbench' build/model/rail_tb.log
+
+# duty-cycled enable through the model, with parameters from the model bench at each corner
+duty: netlist layout
+	@mkdir -p build/duty
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/rail.toml model --corner $$corner --out build/duty/$$corner > build/duty/$$corner.bench.log || exit 1; \
+	  parameters=$$(find build/duty/$$corner -name parameters.txt | head -n 1); \
+	  test -n "$$parameters" || { echo "no model parameters at $$corner"; exit 1; }; \
+	  echo "$$corner:"; tclsh model/duty.tcl $$parameters build/duty/$$corner/duty | tee build/duty/$$corner.txt || exit 1; \
+	done
 
 # the rail's sign-off run
 signoff: netlist

@@ -3,7 +3,7 @@ package provide measure 1.0
 
 namespace eval measure {
     namespace export read_header read_table column times unzip period_average averaged_column \
-        settling_time band_crossings overshoot_pct mean_between peak_to_peak read_netlist flatten_devices \
+        settling_time band_crossings overshoot_pct mean_between peak_to_peak swing crossing_time read_netlist flatten_devices \
         device_columns largest_gate_voltage largest_cap_voltage report
 
     variable mos_models {
@@ -325,6 +325,69 @@ proc measure::AreaAt {times values cumulative time} {
     set v0 [lindex $values $index]
     set value [Interpolate $times $values $index $time]
     return [expr {[lindex $cumulative $index] + 0.5 * ($time - $t0) * ($v0 + $value)}]
+}
+
+# two-level signals: time-weighted mean above the midpoint less the mean below it,
+# leaving out the segments that cross the midpoint (the edges)
+
+proc measure::swing {times values from to} {
+    CheckSeries $times $values
+    Number from $from
+    Number to $to
+    CheckWindow $times $from $to
+    lassign [After $times $values $from] window_times window_values
+    set top -inf
+    set bottom inf
+    foreach time $window_times value $window_values {
+        if {$time > $to} break
+        set top [expr {max($top, $value)}]
+        set bottom [expr {min($bottom, $value)}]
+    }
+    set middle [expr {0.5 * ($top + $bottom)}]
+    set high_time 0.0
+    set high_area 0.0
+    set low_time 0.0
+    set low_area 0.0
+    foreach t0 [lrange $window_times 0 end-1] t1 [lrange $window_times 1 end] \
+            v0 [lrange $window_values 0 end-1] v1 [lrange $window_values 1 end] {
+        if {$t0 >= $to} break
+        set t1 [expr {min($t1, $to)}]
+        set width [expr {$t1 - $t0}]
+        set mean [expr {0.5 * ($v0 + $v1)}]
+        if {$v0 > $middle && $v1 > $middle} {
+            set high_time [expr {$high_time + $width}]
+            set high_area [expr {$high_area + $width * $mean}]
+        } elseif {$v0 < $middle && $v1 < $middle} {
+            set low_time [expr {$low_time + $width}]
+            set low_area [expr {$low_area + $width * $mean}]
+        }
+    }
+    if {$high_time <= 0 || $low_time <= 0} {
+        error "no two levels between $from and $to"
+    }
+    return [expr {$high_area / $high_time - $low_area / $low_time}]
+}
+
+# first time after start at which a series reaches level, from either side
+
+proc measure::crossing_time {times values level start} {
+    CheckSeries $times $values
+    Number level $level
+    Number start $start
+    lassign [After $times $values $start] window_times window_values
+    set t0 [lindex $window_times 0]
+    set v0 [lindex $window_values 0]
+    if {$v0 == $level} {
+        return $t0
+    }
+    foreach t1 [lrange $window_times 1 end] v1 [lrange $window_values 1 end] {
+        if {($v0 - $level) * ($v1 - $level) <= 0} {
+            return [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    error "never reaches $level after $start"
 }
 
 # settling and band crossings

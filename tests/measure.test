@@ -282,6 +282,84 @@ test settle-2.3 {a zero band fails} -body {
     measure::settling_time {0 1 2 3} {0 1.0 1.0 1.0} 1.0 0 0
 } -returnCodes error -result {the band must be positive, not 0}
 
+# two-level swing
+
+proc square {low high period duty stop} {
+    set times {}
+    set values {}
+    for {set t 0.0} {$t < $stop - 1e-15} {set t [expr {$t + $period}]} {
+        set edge [expr {$t + $duty * $period}]
+        lappend times $t [expr {$t + 0.01 * $period}] [expr {$edge}] [expr {$edge + 0.01 * $period}]
+        lappend values $low $high $high $low
+    }
+    lappend times $stop
+    lappend values $low
+    list $times $values
+}
+
+test swing-1.1 {a square wave from 0 to 3.3 V} -body {
+    lassign [square 0.0 3.3 50e-9 0.45 1e-6] times values
+    near [measure::swing $times $values 0.1e-6 0.9e-6] 3.3 0.01
+} -result 1
+
+test swing-1.2 {half the amplitude on a raised floor reads half} -body {
+    lassign [square 1.1 2.75 50e-9 0.45 1e-6] times values
+    near [measure::swing $times $values 0.1e-6 0.9e-6] 1.65 0.01
+} -result 1
+
+test swing-1.3 {the duty cycle does not move the swing} -body {
+    lassign [square 0.0 2.0 50e-9 0.2 1e-6] times values
+    near [measure::swing $times $values 0.1e-6 0.9e-6] 2.0 0.01
+} -result 1
+
+test swing-1.4 {only the window counts} -body {
+    lassign [square 0.0 1.0 50e-9 0.5 1e-6] times1 values1
+    lassign [square 0.0 3.0 50e-9 0.5 1e-6] times2 values2
+    set times [concat $times1 [lmap t [lrange $times2 1 end] {expr {$t + 1e-6}}]]
+    set values [concat $values1 [lrange $values2 1 end]]
+    list [near [measure::swing $times $values 0.1e-6 0.9e-6] 1.0 0.01] \
+        [near [measure::swing $times $values 1.1e-6 1.9e-6] 3.0 0.01]
+} -result {1 1}
+
+test swing-2.1 {a flat signal has no two levels} -body {
+    measure::swing {0 1 2 3} {1 1 1 1} 0.5 2.5
+} -returnCodes error -match glob -result {no two levels*}
+
+test swing-2.2 {a window outside the data fails} -body {
+    measure::swing {0 1 2 3} {0 1 0 1} 1 4
+} -returnCodes error -match glob -result {window 1 to 4 lies outside*}
+
+test swing-2.3 {a garbled value fails} -body {
+    measure::swing {0 1 2 3} {0 1 x 1} 0.5 2.5
+} -returnCodes error -result {value is not a number: "x"}
+
+# first crossing of a level
+
+test crossing-1.1 {a rising exponential reaches 63 % after one time constant} -body {
+    lassign [exponential 2.0 3.0 -1.0 0.3e-6 1e-6] times values
+    set time [measure::crossing_time $times $values [expr {2.0 + 0.632 * 1.0}] 1e-6]
+    near [expr {$time - 1e-6}] 0.3e-6 2e-9
+} -result 1
+
+test crossing-1.2 {a falling exponential, the same} -body {
+    lassign [exponential 3.0 2.0 1.0 0.15e-6 1e-6] times values
+    set time [measure::crossing_time $times $values [expr {3.0 - 0.632 * 1.0}] 1e-6]
+    near [expr {$time - 1e-6}] 0.15e-6 2e-9
+} -result 1
+
+test crossing-1.3 {the first crossing after start, not an earlier or later one} -body {
+    list [format %.6g [measure::crossing_time {0 1 2 3 4} {0 2 0 2 0} 1.0 0]] \
+        [format %.6g [measure::crossing_time {0 1 2 3 4} {0 2 0 2 0} 1.0 1.2]]
+} -result {0.5 1.5}
+
+test crossing-2.1 {a level never reached fails} -body {
+    measure::crossing_time {0 1 2 3} {0 1 1 1} 2.0 0
+} -returnCodes error -match glob -result {never reaches 2.0*}
+
+test crossing-2.2 {a garbled level fails} -body {
+    measure::crossing_time {0 1 2 3} {0 1 1 1} high 0
+} -returnCodes error -result {level is not a number: "high"}
+
 # band crossings
 
 # second-order step from 2.5 to 2.55 at 1 us, damping 0.5: overshoot exp(-pi z / sqrt(1 - z^2)) = 16.3 %
