@@ -414,3 +414,54 @@ Pre-regulator headroom at fast, hot and 2.7 V
 The hold_on bench's disabled VOUT current at fast and hot reads -41 and
 -32 nA, the leakage of the detector's path from VOUT; the rail's
 disabled_current row, at 85 C, is met.
+
+Real-number model
+-----------------
+
+The runs below were made with ``benches/model.tcl`` by hand on the netlists
+that signoff writes for the bench at tt (schematic with the extracted core),
+before the bench was in the configuration; the last one is run B of the
+datasheet.
+
+Output resistance fitted at full amplitude
+  Holding VOUT at VDD + 1.5 and 2.5 V at full amplitude gave 656 and 570 uA,
+  a slope of 11.6 kOhm and an open-circuit output of 9.1 V above VDD, far
+  above what two stages of 3.3 V can give. At such currents the switches, not
+  the capacitors, set the drop. Fix: Rout comes from a load step of 100 to
+  200 uA with GNDCP held 1.1 V above VSS, near the amplitudes that the start-up
+  and regulation use (5.79 kOhm), and the full-amplitude point only sets the
+  open-circuit output.
+
+Output capacitance taken from a small-signal run
+  An AC run at VOUT with the clock stopped gave 30.5 pF, but the droop of
+  VOUT during start-up called for about 50 pF: while the pump runs, the
+  flying capacitors' charge must follow VOUT. Fix: Ctot is the load step's
+  time constant over Rout (41.3 pF).
+
+Loop pole from the wrong step, and a limiter that stopped the pump at once
+  With the pole taken from the recovery after a limiter trip (193 ns, which
+  holds the limiter's own release delay) and the amplitude driven to zero
+  while limited, the model overshot to 3.45 V and entered the window after
+  1.97 us, against 1.26 us on the transistors (57 %). The transistors' gate
+  falls to its clamp within about 40 ns of the hold-on release, and when the
+  limiter acts GNDCP rises at once only until the pump stops delivering, then
+  slowly. Fix: the pole comes from the hold-on release (39.8 ns), the limited
+  amplitude drops at once to the level at which the pump stops and then decays
+  with the measured TAU_DROP, and the gate is held low for the measured
+  recovery delay (148 ns) after VOUT falls below the set point. The error is
+  then 6.2 %.
+
+Weak hold-on fault not caught
+  The planned fault, the hold-on PMOS ten times weaker (L = 20 where 2 was
+  meant), leaves the transistors' start-up at 1.255 us against 1.257 us
+  (scratch run with the patched netlist, and the model bench on it: 5.8 %).
+  The hold-on only lifts the pass gate, which has about 0.3 pF on it while
+  ARM holds the Miller branch open, so a tenth of its current still does it
+  in tens of nanoseconds. A top level without its tank capacitor was tried as
+  well (scratch): the transistors enter the window after 1.134 us and the
+  model's error stays near 4 %. The fault stays in, listed in
+  ``signoff/pending``. A third slip is caught: the C1 driver of chain B
+  wired to chain A's phases in the top level (``signoff sim`` of the model
+  bench on a patched copy at tt). The transistors then start without
+  overshoot and enter the window after 0.917 us, while the model, whose pump
+  figures come from the core deck's own wiring, needs 2.404 us (162 %).

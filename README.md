@@ -92,6 +92,10 @@ regulation_mismatch gives the mean minus and plus three sigma of 10 fixed-seed m
 
 CI time of that run: 1514 s wall on 8 cores, 181.7 CPU-minutes (180.7 user, 1.0 system), of which the 18 start-up transients of 15.2 us (6 corner runs, 2 cold starts, 10 mismatch samples) take the largest share. This is above the aim of about 120 CPU-minutes; on 2 cores the same run would take about 95 minutes (an estimate from the CPU time, not a run). `doc/notes.rst` records what was tried.
 
+## Model
+
+`model/rail.sv` is a real-number SystemVerilog model of the rail with its ports (`vdd`, `vss`, `refn` and `vout` real, `en` and `clk` logic, the load current `iload` real). It integrates Ctot dVOUT/dt = max(0, VDD + 2 a Vclk - VD - VOUT)/Rout - Iload - Isense with a fixed step of 1 ns, holds the amplitude Vclk at its full value during the hold-on, and follows the arming window, the limiter and the regulation loop as `doc/datasheet.rst` describes. The bench `model` (`benches/model.tcl`) takes every parameter from block runs at the same corner, runs the model in Icarus and one transistor start-up at 50 uA, and prints `startup_error_pct`. `model/rail_tb.sv` is the model's own self-checking testbench (`make model-test`, also run by `tests/model.test` with three broken copies of the model that must fail). `make duty` runs the model bench at each corner and the model through a duty-cycled enable of 1 ms.
+
 ## Drawn core
 
 `layout/pump_core.tcl` draws pump_core in Magic with the kit's device generators and explicit wiring: both chains, C1 and C2 of each as cap_mim_m3_1 arrays, the first switches, the diode switches and the last switches with their bulk switches, chain B mirrored from chain A about the centre line, wells and guard rings tied as in the plan's wells table, and every port labelled on metal in the top cell. `make layout` writes `build/layout/pump_core.gds`; only the script is committed. `make layout-png` draws `doc/pump_core_layout.png` with KLayout's Python module (`layout/pump_core_png.py`).
@@ -119,15 +123,16 @@ Results of `signoff run signoff/core.toml` in the same run, on the drawn and ext
 | `spice/rail.spice` | the rail, a SPICE subcircuit of the leaf cells |
 | `xschem/rail.sym` | the rail's symbol for xschem testbenches, which has no schematic of its own. Its netlist line is an instance of `rail`, and the netlist of a testbench that places it includes `spice/rail.spice` |
 | `layout/` | the Magic Tcl script of the pump core and the script of its PNG |
-| `benches/` | ngspice decks, one per bench, and their post-processing in `benches/post/`. The disabled bench is drawn as the xschem testbench `disabled.sch`, which `make netlist` netlists with `benches/xschemrc` as a top-level deck into `build/benches/disabled.spice` |
-| `tcl/measure.tcl` | period averaging, settling, band crossings, overshoot and oxide stress |
-| `tests/` | tests of the measurement procedures; `tests/faults/` holds the planted faults |
+| `benches/` | ngspice decks, one per bench, their post-processing in `benches/post/`, and the model bench `model.tcl` with its block decks in `benches/model/`. The disabled bench is drawn as the xschem testbench `disabled.sch`, which `make netlist` netlists with `benches/xschemrc` as a top-level deck into `build/benches/disabled.spice` |
+| `model/` | the real-number model, its testbench, the start-up and duty-cycle testbenches and `duty.tcl` |
+| `tcl/measure.tcl` | period averaging, settling, band crossings, overshoot, oxide stress, two-level swing and level crossings |
+| `tests/` | tests of the measurement procedures and of the model's testbench; `tests/faults/` holds the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
-| `doc/` | design review table, design notes and the layout plot |
+| `doc/` | datasheet with its curves, design review table, design notes and the layout plot |
 
 ## Tools
 
-The project needs xschem, ngspice, Magic, Netgen and KLayout (the last two run by the sign-off for LVS and DRC), Tcl 8.6 with tcllib, GNU make, patch and the sky130A kit under `$PDK_ROOT`; `make layout-png` also needs the klayout module in `$PYTHON_EXE`. Sign-off is the `signoff` command installed on the machine (see `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+The project needs xschem, ngspice, Magic, Netgen and KLayout (the last two run by the sign-off for LVS and DRC), Icarus Verilog 13 (`iverilog -g2012`, `vvp`), Tcl 8.6 with tcllib, GNU make, patch and the sky130A kit under `$PDK_ROOT`; `make layout-png` also needs the klayout module in `$PYTHON_EXE`. Sign-off is the `signoff` command installed on the machine (see `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
     make signoff    # netlists every schematic and runs the rail's sign-off
     make check      # the test command: netlists, the drawn core, the Tcl tests, then signoff run on every configuration
