@@ -23,10 +23,13 @@ rpull vpd vdd 1k
 * steps of at most 2 ns between clock edges; the edges set their own, shorter steps
 .tran 0.5n 15u 0 2n
 .control
+set wr_singlescale
+set wr_vecnames
 run
 let vdiff = v(vout) - v(vdd)
 meas tran pulled_v avg vdiff from=4.9u to=5u
 meas tran vout_minus_vdd avg vdiff from=14.95u to=15u
+wrdata restart.txt v(vout)-v(vdd)
 .endc
 
 .end
