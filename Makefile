@@ -6,7 +6,7 @@ DECKS := $(TESTBENCHES:%=build/benches/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlist layout layout-png test signoff check clean
+.PHONY: all netlist layout layout-png plots test signoff check clean
 
 all: netlist
 
@@ -21,6 +21,12 @@ layout: netlist
 
 layout-png: layout
 	$(PYTHON_EXE) layout/pump_core_png.py
+
+# datasheet curves in doc/, from their own sign-off runs in build/plots
+plots: netlist layout
+	@command -v gnuplot > /dev/null || { apt-get update && apt-get install -y gnuplot-nox; } || echo "gnuplot-nox could not be installed"
+	@tclsh doc/plots.tcl && { times; } > build/plots/times.txt && \
+	  echo "CPU time of the runs (user, system): $$(tail -n 1 build/plots/times.txt)"
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
