@@ -10,7 +10,7 @@ set period 50e-9
 
 # ngspice runs
 
-proc simulate {name figures} {
+proc simulate {name figures {parameters {}}} {
     global root decks dir env
     set channel [open [file join $decks $name.sp]]
     set body [lrange [split [read $channel] \n] 1 end]
@@ -21,6 +21,9 @@ proc simulate {name figures} {
     puts $deck ".include $env(SIGNOFF_HEADER)"
     puts $deck ".include $env(SIGNOFF_NETLIST)"
     puts $deck ".include [file join $root spice rail.spice]"
+    dict for {key value} $parameters {
+        puts $deck ".param $key=$value"
+    }
     puts $deck [join $body \n]
     close $deck
 
@@ -67,27 +70,6 @@ close $spiceinit
 set env(SPICE_USERINIT_DIR) $dir
 cd $dir
 
-# pump: full amplitude at 500 uA, then the amplitude 1.1 V lower at 100 and 200 uA
-set values [simulate core {idd_full_ua idd_light_ua idd_heavy_ua}]
-set table [measure::read_table [file join $dir core.txt] {v(vout)-v(vdd) v(p1a)-v(gndcp)}]
-set drive [list [measure::times $table] [measure::column $table v(p1a)-v(gndcp)]]
-set vclk_full [measure::swing {*}$drive 0.6e-6 1.1e-6]
-set vclk_reduced [measure::swing {*}$drive 3.6e-6 4.1e-6]
-set output [average core.txt v(vout)-v(vdd) 0.1e-6 4.1e-6]
-set full [measure::mean_between {*}$output 0.9e-6 1.1e-6]
-set light [measure::mean_between {*}$output 2.4e-6 2.6e-6]
-set heavy [measure::mean_between {*}$output 3.9e-6 4.1e-6]
-set rout [expr {($light - $heavy) / 100e-6}]
-set ctot [expr {([measure::crossing_time {*}$output [expr {$light - 0.632 * ($light - $heavy)}] 2.65e-6] - 2.65e-6) / $rout}]
-set open_full [expr {$full + 500e-6 * $rout}]
-set open_reduced [expr {$light + 100e-6 * $rout}]
-set coupling [expr {0.5 * ($open_full - $open_reduced) / ($vclk_full - $vclk_reduced)}]
-set vd [expr {2 * $coupling * $vclk_full - $open_full}]
-
-# supply current: a share of the pump's output current and a charge per period that follows the amplitude
-set current_gain [expr {([dict get $values idd_heavy_ua] - [dict get $values idd_light_ua]) / 100.0}]
-set charge_current [expr {([dict get $values idd_full_ua] - 500.0 * $current_gain) * 1e-6 / $vclk_full}]
-
 # rail's own draw from VOUT and the set point's ratio
 set values [simulate output {isense_ua ratio}]
 set isense [expr {[dict get $values isense_ua] * 1e-6}]
@@ -106,13 +88,16 @@ set release [dict get $values t_release]
 set held [measure::mean_between {*}$amplitude [expr {$release - 0.3e-6}] [expr {$release - 0.05e-6}]]
 set tau_loop [expr {[measure::crossing_time {*}$amplitude [expr {$held + 0.632 * ($vclk_armed - $held)}] $release] - $release}]
 
-set low [value_near $amplitude 2.0e-6]
-set half_way [measure::crossing_time {*}$amplitude [expr {0.5 * ($low + $vclk_armed)}] 2.01e-6]
-set t_recover [expr {max(0.0, $half_way - 2.01e-6 - $tau_loop * log(2))}]
+set low [value_near $amplitude 1.65e-6]
+set half_way [measure::crossing_time {*}$amplitude [expr {0.5 * ($low + $vclk_armed)}] 1.66e-6]
+set t_recover [expr {max(0.0, $half_way - 1.66e-6 - $tau_loop * log(2))}]
 
-set first [value_near $amplitude 1.8e-6]
-set last [value_near $amplitude 1.95e-6]
-set tau_drop [expr {0.15e-6 / log($first / $last)}]
+set first [value_near $amplitude 1.5e-6]
+set last [value_near $amplitude 1.6e-6]
+if {$last >= $first} {
+    error "the amplitude did not fall while the limiter held the gate ($first V, then $last V)"
+}
+set tau_drop [expr {0.1e-6 / log($first / $last)}]
 
 set error_above [expr {$vset - 2.6}]
 set error_below [expr {$vset - 2.4}]
@@ -121,6 +106,29 @@ set slope_below [expr {([value_near $amplitude 4.1e-6] - [value_near $amplitude 
 set ki [expr {($slope_below - $slope_above) / ($error_below - $error_above)}]
 set jump [expr {[value_near $amplitude 3.85e-6] - [value_near $amplitude 3.65e-6] - 0.5 * ($slope_above + $slope_below) * 0.2e-6}]
 set kp [expr {$jump / ($error_below - $error_above)}]
+
+# pump: full amplitude with the output held 2 V above VDD, then the armed amplitude
+# with loads of 100 and 200 uA
+set full [simulate core_full {iout_ua idd_ua}]
+set table [measure::read_table [file join $dir core_full.txt] {v(p1a)-v(gndcp)}]
+set vclk_full [measure::swing [measure::times $table] [measure::column $table v(p1a)-v(gndcp)] 0.6e-6 1.05e-6]
+
+set values [simulate core {idd_light_ua idd_heavy_ua} [dict create vclk_armed $vclk_armed]]
+set table [measure::read_table [file join $dir core.txt] {v(vout)-v(vdd) v(p1a)-v(gndcp)}]
+set vclk_reduced [measure::swing [measure::times $table] [measure::column $table v(p1a)-v(gndcp)] 2.6e-6 3.05e-6]
+set output [average core.txt v(vout)-v(vdd) 0.1e-6 3.1e-6]
+set light [measure::mean_between {*}$output 1.4e-6 1.6e-6]
+set heavy [measure::mean_between {*}$output 2.9e-6 3.1e-6]
+set rout [expr {($light - $heavy) / 100e-6}]
+set ctot [expr {([measure::crossing_time {*}$output [expr {$light - 0.632 * ($light - $heavy)}] 1.65e-6] - 1.65e-6) / $rout}]
+set open_full [expr {2.0 + [dict get $full iout_ua] * 1e-6 * $rout}]
+set open_reduced [expr {$light + 100e-6 * $rout}]
+set coupling [expr {0.5 * ($open_full - $open_reduced) / ($vclk_full - $vclk_reduced)}]
+set vd [expr {2 * $coupling * $vclk_full - $open_full}]
+
+# supply current: a share of the pump's output current and a charge per period that follows the amplitude
+set current_gain [expr {([dict get $values idd_heavy_ua] - [dict get $values idd_light_ua]) / 100.0}]
+set charge_current [expr {([dict get $full idd_ua] - [dict get $full iout_ua] * $current_gain) * 1e-6 / $vclk_full}]
 
 # the model's start-up
 set parameters [dict create VDD $env(SIGNOFF_VDD) VCLK_FULL $vclk_full ROUT $rout COUPLING $coupling VD $vd \

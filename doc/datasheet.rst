@@ -186,41 +186,49 @@ made in the same run that uses them (``benches/model.tcl``):
   set point: the release level, the trip level, the arming window, the clamp
   amplitude, the loop pole, the recovery delay and the loop gains.
 
-Run B is ``signoff sim signoff/rail.toml model --corner tt`` at commit 6806552
-(S+X block runs, model in Icarus 13). Its parameters:
+Run B is ``signoff sim signoff/rail.toml model --corner C`` for each corner C on
+the committed sources of the model bench (S+X block runs, model in Icarus 13).
+Its parameters:
 
-=============  ==========  ================================================
-Parameter      tt          Meaning
-=============  ==========  ================================================
-VCLK_FULL      3.199 V     driver swing with GNDCP at VSS
-ROUT           5.79 kOhm   pump output resistance
-COUPLING       1.019       a, slope of the open-circuit output against 2 Vclk
-VD             0.634 V     switch drop
-CTOT           41.3 pF     capacitance charged by VOUT, flying capacitors included
-ISENSE         22.4 uA     drawn from VOUT by the sense path, prereg and loop
-V_RELEASE      1.488 V     VOUT - VDD at the hold-on release
-T_ARM          1.488 us    arming window
-V_TRIP         2.858 V     VOUT - VDD at which the limiter acts, ramp of 2 V/us
-VCLK_ARMED     2.056 V     amplitude while armed
-TAU_LOOP       39.8 ns     pole of the amplitude
-TAU_DROP       1.30 us     decay of the amplitude while limited
-T_RECOVER      148 ns      gate held low after VOUT falls below the set point
-KP, KI         0.480,      loop gains
-               2.32 /us
-IDD_GAIN       2.83        supply current per ampere of output
-IDD_PER_VOLT   77.2 uA/V   supply current per volt of amplitude
-=============  ==========  ================================================
+=============  ==========  ==========  ==========  =====================================
+Parameter      tt          ss_cold     ff_hot      Meaning
+=============  ==========  ==========  ==========  =====================================
+VCLK_FULL      3.188 V     2.603 V     3.486 V     driver swing with GNDCP at VSS
+ROUT           5.77 kOhm   5.90 kOhm   6.28 kOhm   pump output resistance
+COUPLING       0.918       1.12        0.890       a, fitted
+VD             0.230 V     1.030 V     -0.010 V    switch drop, fitted
+CTOT           42.3 pF     46.7 pF     40.5 pF     capacitance charged by VOUT
+ISENSE         22.4 uA     17.3 uA     23.9 uA     drawn from VOUT by the rail itself
+V_RELEASE      1.498 V     1.688 V     1.294 V     VOUT - VDD at the hold-on release
+T_ARM          1.488 us    1.880 us    1.174 us    arming window
+V_TRIP         2.858 V     2.858 V     2.858 V     limiter acts, ramp of 2 V/us
+VCLK_ARMED     2.064 V     1.811 V     2.326 V     amplitude while armed
+TAU_LOOP       44.6 ns     46.0 ns     30.2 ns     pole of the amplitude
+TAU_DROP       1.30 us     1.40 us     1.14 us     decay of the amplitude while limited
+T_RECOVER      146 ns      196 ns      124 ns      gate held low after VOUT falls back
+KP             0.498       0.459       0.460       proportional gain
+KI             2.33 /us    2.56 /us    2.20 /us    integral gain
+IDD_GAIN       2.78        2.71        2.77        supply current per ampere of output
+IDD_PER_VOLT   95.3 uA/V   103.5 uA/V  99.2 uA/V   supply current per volt of amplitude
+=============  ==========  ==========  ==========  =====================================
 
-COUPLING is a fit over the range the start-up uses, not the capacitor ratio
-Cp / (Cp + Cs), which cannot exceed 1. A value above 1 shows that the pump's
-open-circuit output is not linear in the amplitude over that range.
+COUPLING and VD are a straight-line fit of the open-circuit output between the
+armed and the full amplitude. At ss_cold the fit gives a above 1, which shows
+that the output is not linear in the amplitude there.
 
-The model's start-up time at 50 uA, measured as for the transistors (enable to
-the period-averaged VOUT - VDD inside 2.2 to 2.8 V for good), is 1.178 us against
-1.257 us on the transistors, an error of 6.2 % (limit 15 % at tt, run B). The
-planted fault of the top level that feeds the C1 driver of chain B with chain
-A's phases moves the figure to 162 % (transistors 0.917 us, model 2.404 us,
-``signoff sim`` of the model bench on a patched copy at tt). The model's own
+The model's start-up time at 50 uA is measured as for the transistors (enable
+to the period-averaged VOUT - VDD inside 2.2 to 2.8 V for good), and 1.178 us against
+at tt the model enters the window 1.181 us after enable against 1.257 us on the
+transistors, an error of 6.1 % (limit 15 % at tt, run B). At ss_cold the error
+is 49.7 % (0.300 against 0.597 us) and at ff_hot 46.2 % (1.792 against
+1.226 us). The limiter's trip level is taken on a ramp of 2 V/us, so it holds
+the limiter's delay at that rate only. The slow rise at ss_cold trips the
+transistors near 2.71 V, and the fast rise at ff_hot overshoots to 3.15 V, so
+the number of trips in the arming window differs from the model there. The
+model is therefore characterised at tt only. A planted fault of the top level
+that feeds the C1 driver of chain B with chain A's phases moved the figure to
+162 % with an earlier version of the bench (transistors 0.917 us, model
+2.404 us, ``signoff sim`` on a patched copy at tt). The model's own
 testbench (``model/rail_tb.sv``, run by ``make model-test`` and by the
 project's tests) checks enable, start-up, a load step and disable, and fails on
 any NaN output or a figure out of range. Its test feeds it three broken copies
@@ -232,10 +240,17 @@ Duty-cycled operation (model)
 ``make duty`` runs the model bench at each corner and then the model through two
 frames of 500 us. Each frame holds a receive slot of 150 us at 5 uA and a
 transmit slot of 150 us at 50 uA, with the rail disabled for 150 us and 50 us
-after them. The results are from the model (run C, ``make duty`` at commit
-6806552):
+after them. The results are from the model, with the parameters of run B
+(``tclsh model/duty.tcl`` on each corner's parameters file). The start-up
+peaks at ss_cold and ff_hot carry the model's errors stated above.
 
-DUTY_TABLE
+=========================================  ========  ========  ========
+Figure (model)                             tt        ss_cold   ff_hot
+=========================================  ========  ========  ========
+Average supply current over 1 ms (uA)      178.2     179.2     180.2
+Lowest VOUT - VDD, 10 us into a slot (V)   2.498     2.500     2.498
+Highest VOUT - VDD in a slot (V)           2.859     2.858     3.010
+=========================================  ========  ========  ========
 
 Layout
 ------

@@ -246,9 +246,11 @@ the rebuilt loop that covers each case.
    * - R21
      - No schematic had a wire, so a sheet read as a netlist laid on a grid.
      - review and reuse of every cell
-     - The cells redrawn for the loop are joined by wires, supplies at top and
-       bottom, with labels only for ports.
-     - reading
+     - Every leaf cell is joined by wires, supplies at top and bottom, with
+       labels only for ports and nets that leave the sheet. The six cells
+       redrawn last kept their netlists, compared before and after by Netgen
+       and device by device.
+     - reading; LVS of the drawn core against its redrawn schematic
 
 Loop plan
 ---------

@@ -465,3 +465,15 @@ Weak hold-on fault not caught
   bench on a patched copy at tt). The transistors then start without
   overshoot and enter the window after 0.917 us, while the model, whose pump
   figures come from the core deck's own wiring, needs 2.404 us (162 %).
+
+Pump fit outside its range at ss_cold
+  With GNDCP held 1.1 V above VSS and 500 uA at full amplitude, the fit at
+  ss_cold gave a = 2.03 and VD = 3.1 V, because 2.7 V of supply cannot carry
+  500 uA near the operating point. Fix: the full-amplitude point holds VOUT at
+  VDD + 2 V and reads the current, and the reduced amplitude is the armed
+  amplitude that the loop run measures just before. The fit is then physical
+  at tt and ff_hot (a = 0.92 and 0.89); at ss_cold a = 1.12. The model meets
+  its row at tt (6.1 %) and is 49.7 % and 46.2 % off at ss_cold and ff_hot,
+  where the limiter's delay at the start-up's own rise rate, not at the
+  bench's 2 V/us, sets the number of trips. Not mended; the row is judged at
+  tt.

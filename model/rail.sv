@@ -9,24 +9,24 @@
 
 // defaults: the model bench at tt (3.3 V, 27 C), schematic with the extracted core
 module rail #(
-    parameter real VCLK_FULL = 3.199,      // driver swing with GNDCP at VSS (V)
-    parameter real ROUT = 5.8e3,           // pump output resistance (Ohm)
-    parameter real COUPLING = 1.019,       // a, the slope of the open-circuit output against 2 Vclk
-    parameter real VD = 0.634,             // switch drop (V)
-    parameter real CTOT = 41.3e-12,        // capacitance that VOUT charges, flying capacitors included (F)
-    parameter real ISENSE = 22.4e-6,       // drawn from VOUT by the sense path, pre-regulator and loop (A)
-    parameter real RATIO = 1.9987,         // Rsense / Rref
-    parameter real V_RELEASE = 1.488,      // VOUT - VDD at which the hold-on lets go (V)
-    parameter real T_ARM = 1.488e-6,       // arming window of the limiter (s)
-    parameter real V_TRIP = 2.858,         // VOUT - VDD at which the armed limiter pulls the gate down (V)
-    parameter real VCLK_ARMED = 2.056,     // amplitude while armed, pass gate on its clamp (V)
-    parameter real TAU_LOOP = 39.8e-9,     // pole of the amplitude's response (s)
-    parameter real TAU_DROP = 1.30e-6,     // decay of the amplitude once the limited pump has stopped (s)
-    parameter real T_RECOVER = 148e-9,     // gate held low after VOUT falls back below the set point (s)
-    parameter real KP = 0.480,             // loop gain from VOUT error to amplitude
-    parameter real KI = 2.32e6,            // integral gain of the loop (1/s)
-    parameter real IDD_GAIN = 2.833,       // supply current per ampere of pump output
-    parameter real IDD_PER_VOLT = 77.2e-6, // supply current per volt of amplitude, at no output (A/V)
+    parameter real VCLK_FULL = 3.188,          // driver swing with GNDCP at VSS (V)
+    parameter real ROUT = 5.77e3,              // pump output resistance (Ohm)
+    parameter real COUPLING = 0.918,           // a = Cp / (Cp + Cs), fitted
+    parameter real VD = 0.230,                 // switch drop (V)
+    parameter real CTOT = 42.3e-12,            // capacitance that VOUT charges, flying capacitors included (F)
+    parameter real ISENSE = 22.4e-6,           // drawn from VOUT by the sense path, pre-regulator and loop (A)
+    parameter real RATIO = 1.9987,             // Rsense / Rref
+    parameter real V_RELEASE = 1.498,          // VOUT - VDD at which the hold-on lets go (V)
+    parameter real T_ARM = 1.488e-6,           // arming window of the limiter (s)
+    parameter real V_TRIP = 2.858,             // VOUT - VDD at which the armed limiter pulls the gate down (V)
+    parameter real VCLK_ARMED = 2.064,         // amplitude while armed, pass gate on its clamp (V)
+    parameter real TAU_LOOP = 44.6e-9,         // pole of the amplitude's response (s)
+    parameter real TAU_DROP = 1.30e-6,         // decay of the amplitude once the limited pump has stopped (s)
+    parameter real T_RECOVER = 146e-9,         // gate held low after VOUT falls back below the set point (s)
+    parameter real KP = 0.498,                 // loop gain from VOUT error to amplitude
+    parameter real KI = 2.33e6,                // integral gain of the loop (1/s)
+    parameter real IDD_GAIN = 2.783,           // supply current per ampere of pump output
+    parameter real IDD_PER_VOLT = 95.3e-6,     // supply current per volt of amplitude, at no output (A/V)
     parameter real STEP = 1e-9             // fixed time step (s)
 ) (
     input  real  vdd,

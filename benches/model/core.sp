@@ -1,4 +1,4 @@
-* model: core and drivers with GNDCP held, at full amplitude, then at reduced amplitude and two loads
+* model: core and drivers with GNDCP held at the armed amplitude below VDD, at two loads
 
 vdd vdd 0 {vdd}
 vclk clk_src 0 PULSE(0 {vdd} 0 1n 1n 24n 50n)
@@ -22,26 +22,23 @@ cw_p1b p1b 0 30f
 cw_p2b p2b 0 30f
 cw_vout vout 0 50f
 
-* GNDCP at VSS, then 1.1 V above it from 1.1 us
-vgndcp gndcp 0 PWL(0 0 1.1u 0 1.11u 1.1)
+vgndcp gndcp 0 {vdd-vclk_armed}
 
-* loads: 500 uA at full amplitude, then 100 uA and from 2.6 us 200 uA
+* 100 uA, then 200 uA from 1.6 us
 cload vout 0 20p
-iload vout 0 PWL(0 0 0.1u 0 0.2u 500u 1.1u 500u 1.11u 100u 2.6u 100u 2.7u 200u)
+iload vout 0 PWL(0 0 0.1u 0 0.2u 100u 1.6u 100u 1.7u 200u)
 
 * steps of at most 2 ns between clock edges; the edges set their own, shorter steps
-.tran 0.5n 4.1u 0 2n
+.tran 0.5n 3.1u 0 2n
 .control
 set wr_singlescale
 set wr_vecnames
 run
-meas tran idd_full avg i(vdd) from=0.9u to=1.1u
-meas tran idd_light avg i(vdd) from=2.4u to=2.6u
-meas tran idd_heavy avg i(vdd) from=3.9u to=4.1u
-let idd_full_ua = -idd_full * 1e6
+meas tran idd_light avg i(vdd) from=1.4u to=1.6u
+meas tran idd_heavy avg i(vdd) from=2.9u to=3.1u
 let idd_light_ua = -idd_light * 1e6
 let idd_heavy_ua = -idd_heavy * 1e6
-print idd_full_ua idd_light_ua idd_heavy_ua
+print idd_light_ua idd_heavy_ua
 wrdata core.txt v(vout)-v(vdd) v(p1a)-v(gndcp)
 .endc
 

@@ -132,7 +132,7 @@ Results of `signoff run signoff/core.toml` in the same run, on the drawn and ext
 
 ## Tools
 
-The project needs xschem, ngspice, Magic, Netgen and KLayout (the last two run by the sign-off for LVS and DRC), Icarus Verilog 13 (`iverilog -g2012`, `vvp`), Tcl 8.6 with tcllib, GNU make, patch and the sky130A kit under `$PDK_ROOT`; `make layout-png` also needs the klayout module in `$PYTHON_EXE`. Sign-off is the `signoff` command installed on the machine (see `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+The project needs xschem, ngspice, Magic, Netgen and KLayout (the last two run by the sign-off for LVS and DRC), Icarus Verilog 13 (`iverilog -g2012`, `vvp`), Tcl 8.6 with tcllib, GNU make, patch and the sky130A kit under `$PDK_ROOT`; `make layout-png` also needs the klayout module in `$PYTHON_EXE`, and `make plots` (the datasheet's curves, `doc/plots.tcl`) needs gnuplot from the Debian package gnuplot-nox. Sign-off is the `signoff` command installed on the machine (see `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
     make signoff    # netlists every schematic and runs the rail's sign-off
     make check      # the test command: netlists, the drawn core, the Tcl tests, then signoff run on every configuration
