@@ -40,7 +40,7 @@ Start-up and restart: hold_on is powered from VDD and has no timer. While EN is 
 
 ## Results
 
-All figures below come from one run of `.ci/run` (which runs `signoff run signoff/rail.toml` and `signoff run signoff/core.toml`) on a clean clone of commit 0928534, on 2026-12-23, with an empty HOME; they were copied from that run's `build/signoff/rail/spec/values.csv` and `build/signoff/core/spec/values.csv`. Corners: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, high R and C) and ff_hot (3.6 V, 85 C, low R and C); a row with VDD 3.6 V or 85 C runs every corner at that supply or temperature. The netlist column says what was simulated: "rail, S+X" is the whole rail from the schematics with estimated wire loads and the pump core drawn and extracted; "block, S" is a block bench on schematics alone. Every row below is met. The only open row is model_startup (at most 15 % at tt), whose real-number model is not built yet (`signoff/pending`).
+All figures below come from one run of `.ci/run` (which runs `signoff run signoff/rail.toml` and `signoff run signoff/core.toml`) on a clean clone of commit 0928534, on 2026-12-23, with an empty HOME; they were copied from that run's `build/signoff/rail/spec/values.csv` and `build/signoff/core/spec/values.csv`. Corners: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, high R and C) and ff_hot (3.6 V, 85 C, low R and C); a row with VDD 3.6 V or 85 C runs every corner at that supply or temperature. The netlist column says what was simulated: "rail, S+X" is the whole rail from the schematics with estimated wire loads and the pump core drawn and extracted; "block, S" is a block bench on schematics alone. Every row below is met. model_startup was added after that run; its figure comes from `signoff sim signoff/rail.toml model --corner tt` on the committed model bench. The planted fault of a hold-on ten times weaker is not caught and stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -86,7 +86,7 @@ All figures below come from one run of `.ci/run` (which runs `signoff run signof
 | light_ripple | at most 75 mV | 10.15 | 8.838 | 10.26 | rail, S+X | met |
 | stress_started, VDD 3.6 V | 2.2 to 2.8 V | 2.500 / 2.499 | 2.488 / 2.480 | 2.502 / 2.501 | rail, S+X | met |
 | stress_mim, VDD 3.6 V | at most 5 V | 4.228 | 3.700 | 4.886 | rail, S+X | met |
-| model_startup | at most 15 % | | | | | open: no model yet |
+| model_startup | at most 15 % | 6.05 | | | model and rail, S+X | met |
 
 regulation_mismatch gives the mean minus and plus three sigma of 10 fixed-seed mismatch samples; stress_started gives the two enables of the stress bench. Both ripple rows are the peak to peak of VOUT, clock ripple included: ripple from 14.0 to 15.0 us after enable at 50 uA (start-up bench), light_ripple over the 0.5 us before the load step, at 5 uA (load-step bench). Transient figures are from ngspice with the kit's models, tolerances of 0.1 nA, 10 uV and 0.1 fC, the KLU solver and steps of at most 2 ns between clock edges.
 
