@@ -226,9 +226,9 @@ the limiter's delay at that rate only. The slow rise at ss_cold trips the
 transistors near 2.71 V, and the fast rise at ff_hot overshoots to 3.15 V, so
 the number of trips in the arming window differs from the model there. The
 model is therefore characterised at tt only. A planted fault of the top level
-that feeds the C1 driver of chain B with chain A's phases moved the figure to
-162 % with an earlier version of the bench (transistors 0.917 us, model
-2.404 us, ``signoff sim`` on a patched copy at tt). The model's own
+that feeds the C1 driver of chain B with chain A's phases moves the figure to
+149 % (transistors 0.917 us, model 2.287 us, ``signoff sim`` on a patched copy
+at tt). The model's own
 testbench (``model/rail_tb.sv``, run by ``make model-test`` and by the
 project's tests) checks enable, start-up, a load step and disable, and fails on
 any NaN output or a figure out of range. Its test feeds it three broken copies

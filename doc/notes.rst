@@ -464,7 +464,8 @@ Weak hold-on fault not caught
   wired to chain A's phases in the top level (``signoff sim`` of the model
   bench on a patched copy at tt). The transistors then start without
   overshoot and enter the window after 0.917 us, while the model, whose pump
-  figures come from the core deck's own wiring, needs 2.404 us (162 %).
+  figures come from the core deck's own wiring, needs 2.404 us (162 %). With
+  the final bench it needs 2.287 us (149 %).
 
 Pump fit outside its range at ss_cold
   With GNDCP held 1.1 V above VSS and 500 uA at full amplitude, the fit at
