@@ -2,6 +2,7 @@
 # against one transistor start-up, and their disagreement in percent
 
 source [file join [file dirname [info script]] .. tcl measure.tcl]
+source [file join [file dirname [info script]] .. model run.tcl]
 
 set root [pwd]
 set decks [file join $root benches model]
@@ -57,6 +58,13 @@ proc average {file column from to} {
     measure::averaged_column [file join $dir $file] $column $period $from $to
 }
 
+# swing of the driver output P1A above GNDCP
+proc drive_swing {file from to} {
+    global dir
+    set table [measure::read_table [file join $dir $file] {v(p1a)-v(gndcp)}]
+    measure::swing [measure::times $table] [measure::column $table v(p1a)-v(gndcp)] $from $to
+}
+
 # mean of the two period averages either side of a period boundary
 proc value_near {series time} {
     global period
@@ -110,12 +118,10 @@ set kp [expr {$jump / ($error_below - $error_above)}]
 # pump: full amplitude with the output held 2 V above VDD, then the armed amplitude
 # with loads of 100 and 200 uA
 set full [simulate core_full {iout_ua idd_ua}]
-set table [measure::read_table [file join $dir core_full.txt] {v(p1a)-v(gndcp)}]
-set vclk_full [measure::swing [measure::times $table] [measure::column $table v(p1a)-v(gndcp)] 0.6e-6 1.05e-6]
+set vclk_full [drive_swing core_full.txt 0.6e-6 1.05e-6]
 
 set values [simulate core {idd_light_ua idd_heavy_ua} [dict create vclk_armed $vclk_armed]]
-set table [measure::read_table [file join $dir core.txt] {v(vout)-v(vdd) v(p1a)-v(gndcp)}]
-set vclk_reduced [measure::swing [measure::times $table] [measure::column $table v(p1a)-v(gndcp)] 2.6e-6 3.05e-6]
+set vclk_reduced [drive_swing core.txt 2.6e-6 3.05e-6]
 set output [average core.txt v(vout)-v(vdd) 0.1e-6 3.1e-6]
 set light [measure::mean_between {*}$output 1.4e-6 1.6e-6]
 set heavy [measure::mean_between {*}$output 2.9e-6 3.1e-6]
@@ -135,14 +141,11 @@ set parameters [dict create VDD $env(SIGNOFF_VDD) VCLK_FULL $vclk_full ROUT $rou
     CTOT $ctot ISENSE $isense RATIO $ratio V_RELEASE $v_release T_ARM $t_arm V_TRIP $v_trip \
     VCLK_ARMED $vclk_armed TAU_LOOP $tau_loop TAU_DROP $tau_drop T_RECOVER $t_recover KP $kp KI $ki IDD_GAIN $current_gain IDD_PER_VOLT $charge_current]
 set record [open [file join $dir parameters.txt] w]
-set options {}
 dict for {name value} $parameters {
     puts $record "$name $value"
-    lappend options -P startup_tb.$name=[format %.6e $value]
 }
 close $record
-exec iverilog -g2012 -o startup.vvp {*}$options [file join $root model rail.sv] [file join $root model startup_tb.sv] >& iverilog.log
-exec vvp -n startup.vvp >& vvp.log
+model::run startup_tb $parameters $dir
 set model [average model_startup.txt vdiff 0.2e-6 5.95e-6]
 set model_time [measure::settling_time {*}$model 2.5 0.3 0.2e-6]
 

@@ -186,9 +186,12 @@ made in the same run that uses them (``benches/model.tcl``):
   set point: the release level, the trip level, the arming window, the clamp
   amplitude, the loop pole, the recovery delay and the loop gains.
 
-Run B is ``signoff sim signoff/rail.toml model --corner C`` for each corner C on
-the committed sources of the model bench (S+X block runs, model in Icarus 13).
-Its parameters:
+Run B is ``signoff sim signoff/rail.toml model --corner C`` for each corner C
+(S+X block runs, model in Icarus 13). The parameters below were made before the
+last six schematics were redrawn, on netlists with the same devices and
+connections. The final sources at tt give the same figures within 0.2 %
+(Rout 5.768 kOhm, VD 0.231 V) and the start-up error quoted below. Its
+parameters:
 
 =============  ==========  ==========  ==========  =====================================
 Parameter      tt          ss_cold     ff_hot      Meaning
@@ -218,7 +221,7 @@ that the output is not linear in the amplitude there.
 
 The model's start-up time at 50 uA is measured as for the transistors (enable
 to the period-averaged VOUT - VDD inside 2.2 to 2.8 V for good), and 1.178 us against
-at tt the model enters the window 1.181 us after enable against 1.257 us on the
+at tt the model enters the window 1.180 us after enable against 1.257 us on the
 transistors, an error of 6.1 % (limit 15 % at tt, run B). At ss_cold the error
 is 49.7 % (0.300 against 0.597 us) and at ff_hot 46.2 % (1.792 against
 1.226 us). The limiter's trip level is taken on a ramp of 2 V/us, so it holds

@@ -86,7 +86,7 @@ All figures below come from one run of `.ci/run` (which runs `signoff run signof
 | light_ripple | at most 75 mV | 10.15 | 8.838 | 10.26 | rail, S+X | met |
 | stress_started, VDD 3.6 V | 2.2 to 2.8 V | 2.500 / 2.499 | 2.488 / 2.480 | 2.502 / 2.501 | rail, S+X | met |
 | stress_mim, VDD 3.6 V | at most 5 V | 4.228 | 3.700 | 4.886 | rail, S+X | met |
-| model_startup | at most 15 % | 6.05 | | | model and rail, S+X | met |
+| model_startup | at most 15 % | 6.11 | | | model and rail, S+X | met |
 
 regulation_mismatch gives the mean minus and plus three sigma of 10 fixed-seed mismatch samples; stress_started gives the two enables of the stress bench. Both ripple rows are the peak to peak of VOUT, clock ripple included: ripple from 14.0 to 15.0 us after enable at 50 uA (start-up bench), light_ripple over the 0.5 us before the load step, at 5 uA (load-step bench). Transient figures are from ngspice with the kit's models, tolerances of 0.1 nA, 10 uV and 0.1 fC, the KLU solver and steps of at most 2 ns between clock edges.
 
@@ -124,7 +124,7 @@ Results of `signoff run signoff/core.toml` in the same run, on the drawn and ext
 | `xschem/rail.sym` | the rail's symbol for xschem testbenches, which has no schematic of its own. Its netlist line is an instance of `rail`, and the netlist of a testbench that places it includes `spice/rail.spice` |
 | `layout/` | the Magic Tcl script of the pump core and the script of its PNG |
 | `benches/` | ngspice decks, one per bench, their post-processing in `benches/post/`, and the model bench `model.tcl` with its block decks in `benches/model/`. The disabled bench is drawn as the xschem testbench `disabled.sch`, which `make netlist` netlists with `benches/xschemrc` as a top-level deck into `build/benches/disabled.spice` |
-| `model/` | the real-number model, its testbench, the start-up and duty-cycle testbenches and `duty.tcl` |
+| `model/` | the real-number model, its testbench, the start-up and duty-cycle testbenches, `run.tcl`, which runs a testbench with a set of parameters, and `duty.tcl` |
 | `tcl/measure.tcl` | period averaging, settling, band crossings, overshoot, oxide stress, two-level swing and level crossings |
 | `tests/` | tests of the measurement procedures and of the model's testbench; `tests/faults/` holds the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
