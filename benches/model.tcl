@@ -53,23 +53,124 @@ proc simulate {name figures {parameters {}}} {
     return $values
 }
 
+# period averages of one column: {times} {values}
 proc average {file column from to} {
     global dir period
     measure::averaged_column [file join $dir $file] $column $period $from $to
 }
 
-# swing of the driver output P1A above GNDCP
-proc drive_swing {file from to} {
-    global dir
-    set table [measure::read_table [file join $dir $file] {v(p1a)-v(gndcp)}]
-    measure::swing [measure::times $table] [measure::column $table v(p1a)-v(gndcp)] $from $to
+# mean of a column over a window of whole periods
+proc window_mean {table column from to} {
+    global period
+    set averages [measure::period_average [measure::times $table] [measure::column $table $column] $period $from $to]
+    set sum 0.0
+    foreach pair $averages {
+        set sum [expr {$sum + [lindex $pair 1]}]
+    }
+    return [expr {$sum / [llength $averages]}]
 }
 
-# mean of the two period averages either side of a period boundary
+# mean of the two period averages either side of a time
 proc value_near {series time} {
     global period
     lassign $series times values
     measure::mean_between $times $values [expr {$time - $period}] [expr {$time + $period}]
+}
+
+# least squares
+
+# y = slope x + intercept
+proc fit_line {xs ys} {
+    set n [llength $xs]
+    if {$n < 2 || $n != [llength $ys]} {
+        error "a line needs two or more points, not $n"
+    }
+    set mx [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set my [expr {[tcl::mathop::+ {*}$ys] / double($n)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mx) ** 2}]
+        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+    }
+    if {$sxx == 0.0} {
+        error "a line through points of one abscissa"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$my - $slope * $mx}]]
+}
+
+# z = first x + second y + constant, or without the constant
+proc fit_plane {xs ys zs {constant 1}} {
+    set rows {}
+    foreach x $xs y $ys {
+        lappend rows [expr {$constant ? [list $x $y 1.0] : [list $x $y]}]
+    }
+    set size [llength [lindex $rows 0]]
+    if {[llength $rows] <= $size} {
+        error "a fit of $size coefficients needs more than [llength $rows] points"
+    }
+    for {set i 0} {$i < $size} {incr i} {
+        for {set j 0} {$j <= $size} {incr j} {
+            set normal($i,$j) 0.0
+        }
+    }
+    foreach row $rows z $zs {
+        for {set i 0} {$i < $size} {incr i} {
+            for {set j 0} {$j < $size} {incr j} {
+                set normal($i,$j) [expr {$normal($i,$j) + [lindex $row $i] * [lindex $row $j]}]
+            }
+            set normal($i,$size) [expr {$normal($i,$size) + [lindex $row $i] * $z}]
+        }
+    }
+    # Gauss-Jordan with partial pivoting
+    for {set i 0} {$i < $size} {incr i} {
+        set pivot $i
+        for {set k [expr {$i + 1}]} {$k < $size} {incr k} {
+            if {abs($normal($k,$i)) > abs($normal($pivot,$i))} {
+                set pivot $k
+            }
+        }
+        if {abs($normal($pivot,$i)) < 1e-300} {
+            error "the points do not fix a plane"
+        }
+        for {set j 0} {$j <= $size} {incr j} {
+            set swap $normal($i,$j)
+            set normal($i,$j) $normal($pivot,$j)
+            set normal($pivot,$j) $swap
+        }
+        for {set k 0} {$k < $size} {incr k} {
+            if {$k == $i} continue
+            set factor [expr {$normal($k,$i) / $normal($i,$i)}]
+            for {set j $i} {$j <= $size} {incr j} {
+                set normal($k,$j) [expr {$normal($k,$j) - $factor * $normal($i,$j)}]
+            }
+        }
+    }
+    set coefficients {}
+    for {set i 0} {$i < $size} {incr i} {
+        lappend coefficients [expr {$normal($i,$size) / $normal($i,$i)}]
+    }
+    return $coefficients
+}
+
+# line through the period averages of a series inside a window
+proc fit_window {series from to} {
+    set xs {}
+    set ys {}
+    foreach time [lindex $series 0] value [lindex $series 1] {
+        if {$time > $from && $time < $to} {
+            lappend xs $time
+            lappend ys $value
+        }
+    }
+    fit_line $xs $ys
+}
+
+proc require {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        error $message
+    }
 }
 
 set spiceinit [open [file join $dir .spiceinit] w]
@@ -84,62 +185,153 @@ set isense [expr {[dict get $values isense_ua] * 1e-6}]
 set ratio [dict get $values ratio]
 set vset [expr {1.25 * $ratio}]
 
-# loop with VOUT held: hold-on release, limiter trip, arming window, amplitude steps
-set values [simulate loop {v_release v_trip vclk_armed arm_window_us t_release}]
-set v_release [dict get $values v_release]
-set v_trip [dict get $values v_trip]
-set vclk_armed [dict get $values vclk_armed]
-set t_arm [expr {[dict get $values arm_window_us] * 1e-6}]
-set amplitude [average loop.txt vclk 0.1e-6 4.2e-6]
+# VOUT with EN low
+set v_off [dict get [simulate off {v_off}] v_off]
 
-set release [dict get $values t_release]
-set held [measure::mean_between {*}$amplitude [expr {$release - 0.3e-6}] [expr {$release - 0.05e-6}]]
-set tau_loop [expr {[measure::crossing_time {*}$amplitude [expr {$held + 0.632 * ($vclk_armed - $held)}] $release] - $release}]
-
-set low [value_near $amplitude 1.65e-6]
-set half_way [measure::crossing_time {*}$amplitude [expr {0.5 * ($low + $vclk_armed)}] 1.66e-6]
-set t_recover [expr {max(0.0, $half_way - 1.66e-6 - $tau_loop * log(2))}]
-
-set first [value_near $amplitude 1.5e-6]
-set last [value_near $amplitude 1.6e-6]
-if {$last >= $first} {
-    error "the amplitude did not fall while the limiter held the gate ($first V, then $last V)"
+# pump near its open-circuit output: VOUT - VDD at 5 uA for three levels of GNDCP held by a
+# source, a line of slope 2a against the amplitude
+set start 0.1e-6
+set open_levels {1.7 2.1 2.5}
+set open_segment 2e-6
+set open_parameters [dict create start $start segment $open_segment]
+foreach level $open_levels index {1 2 3} {
+    dict set open_parameters a$index $level
 }
-set tau_drop [expr {0.1e-6 / log($first / $last)}]
+simulate open {} $open_parameters
+set output [average open.txt v(vout)-v(vdd) $start [expr {$start + 3 * $open_segment}]]
+set open_outputs {}
+set k 1
+foreach level $open_levels {
+    set end [expr {$start + $k * $open_segment}]
+    lappend open_outputs [measure::mean_between {*}$output [expr {$end - 0.4e-6}] $end]
+    incr k
+}
+lassign [fit_line $open_levels $open_outputs] open_slope open_intercept
+set coupling [expr {0.5 * $open_slope}]
+require {$coupling > 0.5 && $coupling < 1.0} "coupling a = $coupling is not that of a pump stage (0.5 to 1)"
+
+# pump with the rail's GNDCP: four levels, VOUT held low, then near its set point, at each
+set levels {1.6 1.8 2.0 2.2}
+set segment 0.4e-6
+set pump_parameters [dict create start $start segment $segment low 0 high 2.4]
+foreach level $levels index {1 2 3 4} {
+    dict set pump_parameters a$index $level
+}
+simulate pump {} $pump_parameters
+set table [measure::read_table [file join $dir pump.txt] {i(vout) i(vdd) v(vdd)-v(gndcp)}]
+set low_amplitudes {}
+set low_currents {}
+set amplitudes {}
+set currents {}
+set supply {}
+for {set k 0} {$k < 2 * [llength $levels]} {incr k} {
+    set from [expr {$start + ($k + 0.5) * $segment}]
+    set to [expr {$start + ($k + 1) * $segment}]
+    set amplitude [window_mean $table v(vdd)-v(gndcp) $from $to]
+    set current [window_mean $table i(vout) $from $to]
+    lappend amplitudes $amplitude
+    lappend currents $current
+    lappend supply [expr {-[window_mean $table i(vdd) $from $to]}]
+    if {$k % 2 == 0} {
+        lappend low_amplitudes $amplitude
+        lappend low_currents $current
+    }
+}
+
+# with VOUT low the first switches limit the current, which grows from an amplitude of VCLK_ON
+lassign [fit_line $low_amplitudes $low_currents] charge_gain intercept
+require {$charge_gain > 0} "the pump's current with VOUT low does not grow with the amplitude"
+set vclk_on [expr {-$intercept / $charge_gain}]
+
+# supply current: a share of the pump's output current and a charge per period that follows the amplitude
+lassign [fit_plane $currents $amplitudes $supply 0] current_gain charge_current
+
+# load steps: 20 to 250 uA while the pump is at its limit, whose change of slope gives the
+# capacitance VOUT charges, then 5 to 75 uA near the set point for Rout, with the change of
+# the amplitude taken out
+simulate load {} [dict create amplitude 1.8]
+set output [average load.txt v(vout)-v(vdd) $start 4e-6]
+set amplitude [average load.txt v(vdd)-v(gndcp) $start 4e-6]
+lassign [fit_window $output 0.15e-6 0.29e-6] before
+lassign [fit_window $output 0.35e-6 0.59e-6] after
+set ctot [expr {230e-6 / ($before - $after)}]
+require {$ctot > 0} "VOUT did not slow down when the load rose"
+
+set light [measure::mean_between {*}$output 2.1e-6 2.5e-6]
+set heavy [measure::mean_between {*}$output 3.6e-6 4e-6]
+set sag [expr {[measure::mean_between {*}$amplitude 3.6e-6 4e-6] - [measure::mean_between {*}$amplitude 2.1e-6 2.5e-6]}]
+set rout [expr {($light - $heavy + 2.0 * $coupling * $sag) / 70e-6}]
+require {$rout > 0} "VOUT did not fall when the load rose"
+set vd [expr {-$open_intercept - 5e-6 * $rout}]
+require {$vd > 0.1 && $vd < 0.8} "VD = $vd V is not a switch drop (0.1 to 0.8 V)"
+
+# Miller branch: a change of the gate current steps the amplitude by Rz times the change and
+# changes its slope by the change over the capacitance; their ratio is TZ
+simulate miller {} {}
+set amplitude [average miller.txt v(vdd)-v(gndcp) 0 1e-6]
+set reversal 0.5e-6
+lassign [fit_window $amplitude 0.2e-6 $reversal] rising rising_at_zero
+lassign [fit_window $amplitude 0.65e-6 1e-6] falling falling_at_zero
+require {$rising > $falling} "the amplitude did not turn when the gate current reversed"
+set jump [expr {$falling_at_zero - $rising_at_zero + ($falling - $rising) * $reversal}]
+set tz [expr {$jump / ($falling - $rising)}]
+require {$tz > 0} "the amplitude did not step down when the gate current reversed"
+
+# the ceiling's sink grows e-fold every CEILING_WIDTH of amplitude; the clock's ripple moves
+# the levels at which it balances a current in the rail, not that width
+set values [simulate sink {low_v high_v}]
+set ceiling_width [expr {([dict get $values high_v] - [dict get $values low_v]) / log(4.0)}]
+require {$ceiling_width > 0} "the ceiling's sink does not grow with the amplitude"
+
+# rail with VOUT held: the hold-on's ramp and release, the ceilings, deficit, arming window,
+# the loop's integration and slew
+set values [simulate loop {t_release v_release v_return v_deficit arm_window_us}]
+set v_release [dict get $values v_release]
+set v_return [dict get $values v_return]
+require {$v_return < $v_release} "the hold-on returns above its release"
+set v_deficit [dict get $values v_deficit]
+set t_arm [expr {[dict get $values arm_window_us] * 1e-6}]
+set amplitude [average loop.txt v(vdd)-v(xrail.gndcp) 0 13.1e-6]
+set enable 0.1e-6
+
+# the hold-on's ramp, a line through the amplitude from 0.1 to 0.5 V above where the pump
+# starts to take charge, and the level at which the ceiling holds it with VOUT low
+set vclk_held [measure::mean_between {*}$amplitude 1.2e-6 1.55e-6]
+require {$vclk_on + 0.5 < $vclk_held} "the held amplitude $vclk_held V is within 0.5 V of the pump's threshold $vclk_on V"
+set t_top [measure::crossing_time {*}$amplitude [expr {$vclk_on + 0.5}] $enable]
+set ramp_times {}
+set ramp_values {}
+foreach time [lindex $amplitude 0] value [lindex $amplitude 1] {
+    if {$time > $enable && $time <= $t_top + $period && $value >= $vclk_on + 0.1 && $value <= $vclk_on + 0.5} {
+        lappend ramp_times $time
+        lappend ramp_values $value
+    }
+}
+lassign [fit_line $ramp_times $ramp_values] slope_hold intercept
+require {$slope_hold > 0} "the hold-on did not ramp the amplitude"
+set t_hold [expr {-$intercept / $slope_hold - $enable}]
 
 set error_above [expr {$vset - 2.6}]
 set error_below [expr {$vset - 2.4}]
-set slope_above [expr {([value_near $amplitude 3.65e-6] - [value_near $amplitude 3.35e-6]) / 0.3e-6}]
-set slope_below [expr {([value_near $amplitude 4.1e-6] - [value_near $amplitude 3.9e-6]) / 0.2e-6}]
+set slope_above [expr {([value_near $amplitude 7.45e-6] - [value_near $amplitude 7.2e-6]) / 0.25e-6}]
+set slope_below [expr {([value_near $amplitude 7.95e-6] - [value_near $amplitude 7.7e-6]) / 0.25e-6}]
 set ki [expr {($slope_below - $slope_above) / ($error_below - $error_above)}]
-set jump [expr {[value_near $amplitude 3.85e-6] - [value_near $amplitude 3.65e-6] - 0.5 * ($slope_above + $slope_below) * 0.2e-6}]
-set kp [expr {$jump / ($error_below - $error_above)}]
+require {$ki > 0} "the loop integrates the wrong way"
 
-# pump: full amplitude with the output held 2 V above VDD, then the armed amplitude
-# with loads of 100 and 200 uA
-set full [simulate core_full {iout_ua idd_ua}]
-set vclk_full [drive_swing core_full.txt 0.6e-6 1.05e-6]
+# back in deficit the amplifier drives the gate with its full current; ARM follows the deficit
+# some 0.6 us late, which leaves the amplitude free to rise through this window
+lassign [fit_window $amplitude 9.05e-6 9.4e-6] slew
+require {$slew > 0} "the amplitude did not rise with VOUT held in deficit"
 
-set values [simulate core {idd_light_ua idd_heavy_ua} [dict create vclk_armed $vclk_armed]]
-set vclk_reduced [drive_swing core.txt 2.6e-6 3.05e-6]
-set output [average core.txt v(vout)-v(vdd) 0.1e-6 3.1e-6]
-set light [measure::mean_between {*}$output 1.4e-6 1.6e-6]
-set heavy [measure::mean_between {*}$output 2.9e-6 3.1e-6]
-set rout [expr {($light - $heavy) / 100e-6}]
-set ctot [expr {([measure::crossing_time {*}$output [expr {$light - 0.632 * ($light - $heavy)}] 1.65e-6] - 1.65e-6) / $rout}]
-set open_full [expr {2.0 + [dict get $full iout_ua] * 1e-6 * $rout}]
-set open_reduced [expr {$light + 100e-6 * $rout}]
-set coupling [expr {0.5 * ($open_full - $open_reduced) / ($vclk_full - $vclk_reduced)}]
-set vd [expr {2 * $coupling * $vclk_full - $open_full}]
-
-# supply current: a share of the pump's output current and a charge per period that follows the amplitude
-set current_gain [expr {([dict get $values idd_heavy_ua] - [dict get $values idd_light_ua]) / 100.0}]
-set charge_current [expr {([dict get $full idd_ua] - [dict get $full iout_ua] * $current_gain) * 1e-6 / $vclk_full}]
+# the ceiling with the amplifier driving the gate, 0.1 V below the set point while ARM is
+# still high, as at the end of a start-up
+set vclk_ceiling [measure::mean_between {*}$amplitude 4.4e-6 4.9e-6]
 
 # the model's start-up
-set parameters [dict create VDD $env(SIGNOFF_VDD) VCLK_FULL $vclk_full ROUT $rout COUPLING $coupling VD $vd \
-    CTOT $ctot ISENSE $isense RATIO $ratio V_RELEASE $v_release T_ARM $t_arm V_TRIP $v_trip \
-    VCLK_ARMED $vclk_armed TAU_LOOP $tau_loop TAU_DROP $tau_drop T_RECOVER $t_recover KP $kp KI $ki IDD_GAIN $current_gain IDD_PER_VOLT $charge_current]
+set parameters [dict create VDD $env(SIGNOFF_VDD) ROUT $rout COUPLING $coupling VD $vd CTOT $ctot \
+    CHARGE_GAIN $charge_gain VCLK_ON $vclk_on ISENSE $isense RATIO $ratio \
+    T_HOLD $t_hold SLOPE_HOLD $slope_hold VCLK_HELD $vclk_held V_RELEASE $v_release V_RETURN $v_return VCLK_CEILING $vclk_ceiling \
+    CEILING_WIDTH $ceiling_width V_DEFICIT $v_deficit T_ARM $t_arm TZ $tz KI $ki SLEW $slew V_OFF $v_off IDD_GAIN $current_gain IDD_PER_VOLT $charge_current]
 set record [open [file join $dir parameters.txt] w]
 dict for {name value} $parameters {
     puts $record "$name $value"
@@ -149,27 +341,43 @@ model::run startup_tb $parameters $dir
 set model [average model_startup.txt vdiff 0.2e-6 5.95e-6]
 set model_time [measure::settling_time {*}$model 2.5 0.3 0.2e-6]
 
-# the transistors' start-up
+# the transistors' start-up. A rail that is still out of the window at the end of the run is
+# given the run's length, which bounds the error from below.
 simulate startup {}
 set transistors [average startup.txt v(vout)-v(vdd) 0.2e-6 5.95e-6]
-set transistor_time [measure::settling_time {*}$transistors 2.5 0.3 0.2e-6]
+set started 1
+if {[catch {measure::settling_time {*}$transistors 2.5 0.3 0.2e-6} transistor_time]} {
+    if {![string match "never settles*" $transistor_time]} {
+        error $transistor_time
+    }
+    set started 0
+    set transistor_time [expr {[lindex $transistors 0 end] - 0.2e-6}]
+}
 
-measure::report vclk_full_v $vclk_full
 measure::report rout_kohm [expr {$rout * 1e-3}]
 measure::report coupling $coupling
 measure::report vd_v $vd
 measure::report ctot_pf [expr {$ctot * 1e12}]
+measure::report charge_gain_ua_per_v [expr {$charge_gain * 1e6}]
+measure::report vclk_on_v $vclk_on
 measure::report isense_ua [expr {$isense * 1e6}]
+measure::report ratio $ratio
+measure::report t_hold_ns [expr {$t_hold * 1e9}]
+measure::report slope_hold_v_per_us [expr {$slope_hold * 1e-6}]
+measure::report vclk_held_v $vclk_held
 measure::report v_release_v $v_release
-measure::report v_trip_v $v_trip
-measure::report vclk_armed_v $vclk_armed
-measure::report tau_loop_ns [expr {$tau_loop * 1e9}]
-measure::report tau_drop_ns [expr {$tau_drop * 1e9}]
-measure::report t_recover_ns [expr {$t_recover * 1e9}]
-measure::report kp $kp
+measure::report v_return_v $v_return
+measure::report vclk_ceiling_v $vclk_ceiling
+measure::report ceiling_width_mv [expr {$ceiling_width * 1e3}]
+measure::report v_deficit_v $v_deficit
+measure::report t_arm_us [expr {$t_arm * 1e6}]
+measure::report tz_ns [expr {$tz * 1e9}]
 measure::report ki_per_us [expr {$ki * 1e-6}]
+measure::report slew_v_per_us [expr {$slew * 1e-6}]
+measure::report v_off_v $v_off
 measure::report idd_gain $current_gain
 measure::report idd_per_volt_ua [expr {$charge_current * 1e6}]
 measure::report model_startup_us [expr {$model_time * 1e6}]
 measure::report transistor_startup_us [expr {$transistor_time * 1e6}]
+measure::report transistor_started $started
 measure::report startup_error_pct [expr {100.0 * abs($model_time - $transistor_time) / $transistor_time}]

@@ -2,32 +2,46 @@
 //
 //   Ctot dVOUT/dt = max(0, VDD + 2 a Vclk - VD - VOUT) / Rout - Iload - Isense
 //
-// The pump's switches conduct one way, so the source term never goes negative.
-// Vclk = VDD - GNDCP is the clock amplitude, which the regulation loop sets.
+// The pump's switches conduct one way, so the source term never goes negative, and it
+// never exceeds what the first switches pass, CHARGE_GAIN (Vclk - VCLK_ON).
+// Vclk = VDD - GNDCP is the clock amplitude. The pass device holds it, and its Miller
+// branch (Rz in series with Cc, from GATE to GNDCP) sets how it moves:
+//
+//   Vclk = Vc + TZ r,  dVc/dt = r
+//
+// where r is the current into GATE over the Miller capacitance: the hold-on's while the
+// amplifier lacks supply, the amplifier's (KI times the error of VOUT - VDD, at most SLEW)
+// after that, less the ceiling's sink while ARM is high, which takes all of it at
+// VCLK_HELD or VCLK_CEILING.
 
 `timescale 1ns / 1ps
 
 // defaults: the model bench at tt (3.3 V, 27 C), schematic with the extracted core
 module rail #(
-    parameter real VCLK_FULL = 3.188,          // driver swing with GNDCP at VSS (V)
-    parameter real ROUT = 5.77e3,              // pump output resistance (Ohm)
-    parameter real COUPLING = 0.918,           // a = Cp / (Cp + Cs), fitted
-    parameter real VD = 0.230,                 // switch drop (V)
-    parameter real CTOT = 42.3e-12,            // capacitance that VOUT charges, flying capacitors included (F)
-    parameter real ISENSE = 22.4e-6,           // drawn from VOUT by the sense path, pre-regulator and loop (A)
-    parameter real RATIO = 1.9987,             // Rsense / Rref
-    parameter real V_RELEASE = 1.498,          // VOUT - VDD at which the hold-on lets go (V)
-    parameter real T_ARM = 1.488e-6,           // arming window of the limiter (s)
-    parameter real V_TRIP = 2.858,             // VOUT - VDD at which the armed limiter pulls the gate down (V)
-    parameter real VCLK_ARMED = 2.064,         // amplitude while armed, pass gate on its clamp (V)
-    parameter real TAU_LOOP = 44.6e-9,         // pole of the amplitude's response (s)
-    parameter real TAU_DROP = 1.30e-6,         // decay of the amplitude once the limited pump has stopped (s)
-    parameter real T_RECOVER = 146e-9,         // gate held low after VOUT falls back below the set point (s)
-    parameter real KP = 0.498,                 // loop gain from VOUT error to amplitude
-    parameter real KI = 2.33e6,                // integral gain of the loop (1/s)
-    parameter real IDD_GAIN = 2.783,           // supply current per ampere of pump output
-    parameter real IDD_PER_VOLT = 95.3e-6,     // supply current per volt of amplitude, at no output (A/V)
-    parameter real STEP = 1e-9             // fixed time step (s)
+    parameter real ROUT = 5.67e3,            // pump output resistance (Ohm)
+    parameter real COUPLING = 0.984,         // a = Cp / (Cp + Cs), from the open-circuit output
+    parameter real VD = 0.519,               // switch drop (V)
+    parameter real CTOT = 32.3e-12,          // capacitance that VOUT charges while the pump is at its limit (F)
+    parameter real CHARGE_GAIN = 349e-6,     // most the pump delivers per volt of amplitude above VCLK_ON (A/V)
+    parameter real VCLK_ON = 1.087,          // amplitude at which the first switches start to pass charge (V)
+    parameter real ISENSE = 20.8e-6,         // drawn from VOUT by the sense path, pre-regulator and loop (A)
+    parameter real RATIO = 2.0,              // Rsense / Rref
+    parameter real T_HOLD = -0.241e-6,       // enable to the start of the hold-on's ramp, negative for a step at enable (s)
+    parameter real SLOPE_HOLD = 2.79e6,      // the hold-on's ramp of the amplitude (V/s)
+    parameter real V_RELEASE = 1.513,        // VOUT - VDD at which the hold-on lets go (V)
+    parameter real V_RETURN = 1.032,         // VOUT - VDD below which it takes hold again (V)
+    parameter real VCLK_HELD = 1.849,        // ceiling while the hold-on drives the gate (V)
+    parameter real VCLK_CEILING = 1.705,     // ceiling while the amplifier drives it (V)
+    parameter real CEILING_WIDTH = 0.0701,   // amplitude per e-fold of the ceiling's share of the drive (V)
+    parameter real V_DEFICIT = 2.084,        // VOUT - VDD below which the amplifier reports a deficit (V)
+    parameter real T_ARM = 1.47e-6,          // ARM stays high this long after the hold-on and the deficit end (s)
+    parameter real TZ = 0.523e-6,            // Rz times the Miller capacitance (s)
+    parameter real KI = 1.77e6,              // rate of the amplitude per volt of VOUT error (1/s)
+    parameter real SLEW = 0.618e6,           // the amplifier's full current over the Miller capacitance (V/s)
+    parameter real V_OFF = -0.316,           // VOUT - VDD with EN low and no load (V)
+    parameter real IDD_GAIN = 2.94,          // supply current per ampere of pump output
+    parameter real IDD_PER_VOLT = 100e-6,    // supply current per volt of amplitude, at no output (A/V)
+    parameter real STEP = 1e-9               // fixed time step (s)
 ) (
     input  real  vdd,
     input  real  vss,
@@ -38,16 +52,20 @@ module rail #(
     output real  vout
 );
 
+    // EN low holds GATE at VSS and GNDCP at VDD, which leaves the Miller capacitor a gate
+    // VGS short of the amplitude; the hold-on's ramp then starts from there
+    localparam real PRESET = -SLOPE_HOLD * (T_HOLD + TZ);
+
     real vclk = 0.0;
-    real integral = 0.0;
-    real vdiff, vset, error, target, source, sense;
+    real miller = PRESET;
+    real vdiff, vset, error, level, drive, rate, source, limit, sense;
     real idd = 0.0;  // supply current, read by testbenches as dut.idd
-    real released_at = -1.0;
-    real below_at = -1.0;
+    real armed_until = -1.0;
     real last_edge = -1.0;
+    bit  enabled = 0;
     bit  holding = 0;
+    bit  deficit = 0;
     bit  armed = 0;
-    bit  limiting = 0;
 
     // clock present: an edge within the last two periods of 20 MHz
     always @(posedge clk) last_edge = $realtime * 1e-9;
@@ -56,9 +74,31 @@ module rail #(
         return value < low ? low : (value > high ? high : value);
     endfunction
 
+    // the ceiling's sink over the Miller capacitance (V/s): all of the drive at its level,
+    // an e-fold share more or less for each CEILING_WIDTH above or below it
+    function automatic real sink(input real amplitude, input real drive);
+        if (!armed || drive <= 0.0) return 0.0;
+        return drive * $exp(clip((amplitude - level) / CEILING_WIDTH, -200.0, 200.0));
+    endfunction
+
+    // Vclk = Vc + TZ (drive - sink(Vclk)), solved by bisection, since the sink is far
+    // too steep for the fixed step to take it explicitly
+    function automatic real amplitude_of(input real charge, input real drive);
+        real high = charge + TZ * drive;
+        real low = (high < level ? high : level) - 40.0 * CEILING_WIDTH;
+        real middle;
+        if (!armed || drive <= 0.0) return high;
+        repeat (40) begin
+            middle = 0.5 * (low + high);
+            if (middle - charge - TZ * (drive - sink(middle, drive)) > 0.0) high = middle;
+            else low = middle;
+        end
+        return 0.5 * (low + high);
+    endfunction
+
     initial begin
         vout = 0.0;
-        #0 vout = vdd - VD;
+        #0 vout = vdd + V_OFF;
         forever begin
             #(STEP * 1e9);
             step_once($realtime * 1e-9);
@@ -72,53 +112,45 @@ module rail #(
         error = vset - vdiff;
         running = en && last_edge >= 0.0 && now - last_edge < 100e-9;
 
-        // hold-on, arming window and limiter
-        if (!en) begin
-            holding = 0;
-            armed = 0;
-            limiting = 0;
-            released_at = -1.0;
-        end else if (vdiff < V_RELEASE) begin
-            holding = 1;
-            limiting = 0;
-        end else if (holding) begin
-            holding = 0;
-            released_at = now;
+        // hold-on, deficit and arming window
+        if (en && !enabled) begin
+            armed_until = now + T_ARM;
+            holding = vdiff < V_RELEASE;
         end
-        armed = en && !holding && released_at >= 0.0 && now - released_at < T_ARM;
-        if (!armed) limiting = 0;
-        else if (vdiff > V_TRIP) limiting = 1;
-        if (!limiting || vdiff >= vset) below_at = -1.0;
-        else if (below_at < 0.0) below_at = now;
-        else if (now - below_at >= T_RECOVER) limiting = 0;
+        enabled = en;
+        holding = en && (holding ? vdiff < V_RELEASE : vdiff < V_RETURN);
+        deficit = en && !holding && vdiff < V_DEFICIT;
+        if (holding || deficit) armed_until = now + T_ARM;
+        armed = en && now < armed_until;
 
         // amplitude
-        if (!running) begin
-            vclk = vclk - vclk * STEP / TAU_LOOP;
-            integral = 0.0;
-        end else if (holding) begin
-            vclk = VCLK_FULL;
-            integral = vclk - KP * error;
-        end else if (limiting) begin
-            // GNDCP rises at once until the pump stops, then only on the drivers' own charge
-            vclk = vclk - vclk * STEP / TAU_DROP;
-            if (vclk > (vdiff + VD) / (2.0 * COUPLING)) vclk = (vdiff + VD) / (2.0 * COUPLING);
-            integral = vclk - KP * error;
-        end else if (armed) begin
-            vclk = vclk + (VCLK_ARMED - vclk) * STEP / TAU_LOOP;
-            integral = vclk - KP * error;
+        if (!en) begin
+            vclk = 0.0;
+            miller = PRESET;
         end else begin
-            target = integral + KP * error;
-            if ((target < VCLK_FULL || error < 0.0) && (target > 0.0 || error > 0.0))
-                integral = integral + KI * error * STEP;
-            vclk = vclk + (clip(target, 0.0, VCLK_FULL) - vclk) * STEP / TAU_LOOP;
+            drive = holding ? SLOPE_HOLD : clip(KI * error, -SLEW, SLEW);
+            level = holding ? VCLK_HELD : VCLK_CEILING;
+            vclk = amplitude_of(miller, drive);
+            rate = drive - sink(vclk, drive);
+            // GNDCP stays between VSS and VDD, and GATE above VSS
+            if (vclk > vdd) begin
+                vclk = vdd;
+                rate = (vdd - miller) / TZ;
+            end
+            miller = miller + rate * STEP;
+            if (miller < PRESET) miller = PRESET;
+            if (vclk < 0.0) vclk = 0.0;
         end
 
         // output node
         source = (vdd + 2.0 * COUPLING * vclk - VD - vout) / ROUT;
-        if (source < 0.0) source = 0.0;
+        limit = CHARGE_GAIN * (vclk - VCLK_ON);
+        if (source > limit) source = limit;
+        if (!running || source < 0.0) source = 0.0;
         sense = en && vout > vdd ? ISENSE : 0.0;
         vout = vout + (source - iload - sense) * STEP / CTOT;
+        // junctions to the substrate clamp VOUT at VSS
+        if (vout < vss) vout = vss;
         idd = running ? IDD_GAIN * source + IDD_PER_VOLT * vclk : 0.0;
     endtask
 

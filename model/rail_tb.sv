@@ -54,10 +54,12 @@ module rail_tb;
         // disabled: VOUT sits a switch drop below VDD
         #1000 check("VOUT - VDD disabled", vout - vdd, -1.0, 0.0);
 
-        // start-up at 50 uA
+        // start-up at 50 uA: from below, with no overshoot out of the window
         en = 1;
         ramp_load(50e-6);
-        #14900 check("VOUT - VDD 15 us after enable at 50 uA", vout - vdd, 2.45, 2.55);
+        extremes(14900);
+        check("highest VOUT - VDD in the start-up at 50 uA", highest, 2.45, 2.8);
+        check("VOUT - VDD 15 us after enable at 50 uA", vout - vdd, 2.45, 2.55);
         check("enable to the 2.2 to 2.8 V window (us)", (entered - 1000.0) * 1e-3, 0.05, 10.0);
 
         // load step from 5 to 50 uA and back, 100 ns edges
@@ -72,9 +74,9 @@ module rail_tb;
         check("highest VOUT - VDD after the step to 5 uA", highest, 2.45, 2.8);
         check("VOUT - VDD 3 us after the step to 5 uA", vout - vdd, 2.47, 2.53);
 
-        // disable: the load discharges VOUT and the pump stops
+        // disable: the pump stops and the load discharges VOUT
         #7000 en = 0;
-        #30000 check("VOUT - VDD 30 us after disable at 5 uA", vout - vdd, -1.0, 0.5);
+        #30000 check("VOUT - VDD 30 us after disable at 5 uA", vout - vdd, vss - vdd, 0.0);
 
         if (failures == 0) $display("PASS model testbench");
         else $display("FAIL model testbench: %0d checks failed", failures);

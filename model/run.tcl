@@ -10,6 +10,7 @@ proc model::run {testbench parameters work} {
     if {![dict size $parameters]} {
         error "no parameters for $testbench"
     }
+    set work [file normalize $work]
     file mkdir $work
     set source [file join $work ${testbench}_parameters.sv]
     set channel [open $source w]

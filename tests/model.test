@@ -35,7 +35,7 @@ test model-1.1 {the model passes its own testbench} -body {
 } -result {PASS model testbench}
 
 test model-2.1 {a loop of the wrong sign fails} -body {
-    run_testbench [broken_copy loop_sign {integral + KI * error * STEP} {integral - KI * error * STEP}]
+    run_testbench [broken_copy loop_sign {clip(KI * error, -SLEW, SLEW)} {clip(-KI * error, -SLEW, SLEW)}]
 } -match glob -result {FAIL model testbench*}
 
 test model-2.2 {an output that turns to NaN fails} -body {
@@ -43,7 +43,7 @@ test model-2.2 {an output that turns to NaN fails} -body {
 } -match glob -result {FAIL*}
 
 test model-2.3 {a pump that ignores the clock amplitude fails} -body {
-    run_testbench [broken_copy fixed_amplitude {2.0 * COUPLING * vclk - VD - vout} {2.0 * COUPLING * VCLK_FULL - VD - vout}]
+    run_testbench [broken_copy fixed_amplitude {2.0 * COUPLING * vclk - VD - vout} {2.0 * COUPLING * VCLK_CEILING - VD - vout}]
 } -match glob -result {FAIL model testbench*}
 
 test model-2.4 {a missing model file fails} -body {

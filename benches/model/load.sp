@@ -1,4 +1,4 @@
-* model: core and drivers with GNDCP held at the armed amplitude below VDD, at two loads
+* model: pump and drivers with GNDCP held at one level, load steps at the pump's limit and near the set point
 
 vdd vdd 0 {vdd}
 vclk clk_src 0 PULSE(0 {vdd} 0 1n 1n 24n 50n)
@@ -22,24 +22,24 @@ cw_p1b p1b 0 30f
 cw_p2b p2b 0 30f
 cw_vout vout 0 50f
 
-vgndcp gndcp 0 {vdd-vclk_armed}
+* GNDCP held through 1/gm of the pass device (0.3 to 0.45 kOhm in the loop plan) with the
+* rail's 20 pF of decoupling, so that the drivers see the ripple they see in the rail
+rgndcp gndsrc gndcp 390
+xdecouple vdd gndcp sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
 
-* 100 uA, then 200 uA from 1.6 us
+* 20 uA while VOUT rises at the pump's limit, 250 uA from 0.3 us, which turns it down while
+* still at the limit, then 5 uA and 75 uA near the set point
+vgndcp gndsrc 0 PWL(0 {vdd} 0.1u {vdd} 0.11u {vdd-amplitude})
 cload vout 0 20p
-iload vout 0 PWL(0 0 0.1u 0 0.2u 100u 1.6u 100u 1.7u 200u)
+iload vout 0 PWL(0 0 0.1u 0 0.12u 20u 0.3u 20u 0.31u 250u 0.6u 250u 0.61u 5u 2.5u 5u 2.52u 75u)
 
 * steps of at most 2 ns between clock edges; the edges set their own, shorter steps
-.tran 0.5n 3.1u 0 2n
+.tran 0.5n 4u 0 2n
 .control
 set wr_singlescale
 set wr_vecnames
 run
-meas tran idd_light avg i(vdd) from=1.4u to=1.6u
-meas tran idd_heavy avg i(vdd) from=2.9u to=3.1u
-let idd_light_ua = -idd_light * 1e6
-let idd_heavy_ua = -idd_heavy * 1e6
-print idd_light_ua idd_heavy_ua
-wrdata core.txt v(vout)-v(vdd) v(p1a)-v(gndcp)
+wrdata load.txt v(vout)-v(vdd) v(vdd)-v(gndcp)
 .endc
 
 .end

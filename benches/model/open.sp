@@ -1,4 +1,4 @@
-* model: core and drivers at full amplitude, GNDCP at VSS, output held at VDD + 2 V
+* model: pump and drivers with GNDCP held by a source at three levels, VOUT free at 5 uA, near its open-circuit output
 
 vdd vdd 0 {vdd}
 vclk clk_src 0 PULSE(0 {vdd} 0 1n 1n 24n 50n)
@@ -22,21 +22,19 @@ cw_p1b p1b 0 30f
 cw_p2b p2b 0 30f
 cw_vout vout 0 50f
 
-vgndcp gndcp 0 0
-vout vout 0 {vdd+2}
+vgndcp gndcp 0 PWL(0 {vdd} {start} {vdd} {start+1n} {vdd-a1} {start+segment} {vdd-a1}
++ {start+segment+1n} {vdd-a2} {start+2*segment} {vdd-a2} {start+2*segment+1n} {vdd-a3} {start+3*segment} {vdd-a3})
+
+cload vout 0 20p
+iload vout 0 PWL(0 0 {start} 0 {start+0.1u} 5u)
 
 * steps of at most 2 ns between clock edges; the edges set their own, shorter steps
-.tran 0.5n 1.1u 0 2n
+.tran 0.5n {start+3*segment} 0 2n
 .control
 set wr_singlescale
 set wr_vecnames
 run
-meas tran iout avg i(vout) from=0.9u to=1.1u
-meas tran idd avg i(vdd) from=0.9u to=1.1u
-let iout_ua = iout * 1e6
-let idd_ua = -idd * 1e6
-print iout_ua idd_ua
-wrdata core_full.txt v(p1a)-v(gndcp)
+wrdata open.txt v(vout)-v(vdd)
 .endc
 
 .end
