@@ -1,4 +1,4 @@
-error_amp with the pass stage as its second stage: polarity, gain, offset and supply current
+error_amp with the pass stage as its second stage: polarity, gain, offset, LOWB trip and supply current
 
 .param vdd=3.3
 .param vamp_above=0.9
@@ -20,21 +20,23 @@ vinn innbase 0 {vdd}
 vdelta innsrc innbase 0
 rinn innsrc inn 167k
 
-xamp vamp 0 inp inn gate en error_amp
+xamp vamp 0 inp inn gate en lowb error_amp
 
-* second stage as in regulation: hold-on off, branch closed, limiter disarmed.
+* second stage as in regulation: hold-on off, ceiling disarmed.
 * The pump's input is 1 kOhm, its incremental input resistance at a fixed output,
 * to a level that draws about 100 uA at GNDCP = VDD - 1.6 V.
 vhigh holdb 0 {vdd}
 vlow arm 0 0
 varmb armb 0 {vdd}
-xpass vdd 0 gndcp gate enb holdb arm armb pass_stage
+vrefn vdd refn 1.25
+xpass vdd 0 gndcp gate en enb holdb pass_stage
+xceil vdd 0 gndcp refn gate arm armb ceiling
 vpump pumpsrc 0 {vdd-1.5}
 rpump pumpsrc gndcp 1k
 
 .control
 set num_threads=1
-save v(vdd) v(gate) v(gndcp) v(inp) v(inn) i(vamp)
+save v(vdd) v(vamp) v(gate) v(gndcp) v(inp) v(inn) v(lowb) i(vamp)
 
 * transfer around balance, enabled (the sources' values at time zero): gain to GNDCP
 * over +/- 50 mV of GNDCP, offset at GNDCP = VDD - 1.6 V
@@ -56,6 +58,15 @@ let offset_mv = 1e3*offset_v
 echo "polarity = $&polarity"
 echo "gain_db = $&gain_db"
 echo "offset_mv = $&offset_mv"
+
+* INN below INP (X below VDD) until LOWB falls through half of VAMP
+dc vdelta 0 -0.4 -1m
+let low_half = 0.5*v(vamp)[0]
+let xlow = v(inn) - v(inp)
+let low_trip_v = 1
+meas dc low_trip_v find xlow when v(lowb)=$&low_half fall=1
+let low_trip_mv = 1e3*low_trip_v
+echo "low_trip_mv = $&low_trip_mv"
 
 * supply current, enabled and disabled
 tran 10n 12u

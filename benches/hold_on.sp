@@ -26,16 +26,16 @@ xpre vout vdd 0 en vamp prereg
 * the cell, with its own supply currents sensed
 vsout vout voutcell 0
 vsdd vdd vddcell 0
-xhold voutcell vamp vddcell 0 en holdb arm armb hold_on
+xhold voutcell vamp vddcell 0 en lowb holdb arm armb hold_on
 
 * loads as in the rail, X at VDD through the divider
 rinp vdd inp 1k
 rinn vdd inn 167k
-xamp vamp 0 inp inn gate en error_amp
-rx vdd x 167k
-xlim vamp 0 x vdd gate arm holdb ov_limit
+xamp vamp 0 inp inn gate en lowb error_amp
 rgndcp vdd gndcp 10k
-xpass vdd 0 gndcp gate enb holdb arm armb pass_stage
+vrefn vdd refn 1.25
+xpass vdd 0 gndcp gate en enb holdb pass_stage
+xceil vdd 0 gndcp refn gate arm armb ceiling
 
 .control
 set num_threads=1

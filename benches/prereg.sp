@@ -27,18 +27,14 @@ xpre voutcell vddcell 0 en vampcell prereg
 * amplifier as in the rail, X at VDD through the divider
 rinp vdd inp 1k
 rinn vdd inn 167k
-xamp vamp 0 inp inn gate en error_amp
+xamp vamp 0 inp inn gate en lowb error_amp
 
-* limiter armed with EN, its switch enabled by HOLDB high as after the hold-on
-rx vdd x 167k
-xlim vamp 0 x vdd gate en vdd ov_limit
-
-* pass stage in regulation: hold-on off, Miller branch closed
+* pass stage in regulation: hold-on off
 rgndcp vdd gndcp 10k
-xpass vdd 0 gndcp gate low high low high pass_stage
+xpass vdd 0 gndcp gate en low high pass_stage
 
 * detector on VOUT and VAMP
-xhold vout vamp vdd 0 en holdb arm armb hold_on
+xhold vout vamp vdd 0 en lowb holdb arm armb hold_on
 
 .control
 set num_threads=1

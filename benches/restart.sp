@@ -29,6 +29,7 @@ run
 let vdiff = v(vout) - v(vdd)
 meas tran pulled_v avg vdiff from=4.9u to=5u
 meas tran vout_minus_vdd avg vdiff from=14.95u to=15u
+meas tran peak_v max vdiff from=5u to=15u
 wrdata restart.txt v(vout)-v(vdd)
 .endc
 

@@ -22,6 +22,7 @@ set wr_vecnames
 run
 let vdiff = v(vout) - v(vdd)
 meas tran vout_minus_vdd avg vdiff from=15.15u to=15.2u
+meas tran peak_v max vdiff from=0.2u to=15.2u
 meas tran ripple_v pp v(vout) from=14.2u to=15.2u
 meas tran idd_avg avg i(vdd) from=14.2u to=15.2u
 let ripple_mv = ripple_v * 1000

@@ -25,13 +25,14 @@ Block diagram
    VDD ─┬──────────────┬──────────────────────────┬───────────────┐
         │              │                          │               │
    CLK ─┤ phase_gen ───┤ cap_driver x4 ─ P1A P2A ─ pump_core ─────┴── VOUT ── tank_cap ── VDD
-   EN  ─┤              │                 P1B P2B   (drawn, Magic) │
-        │              │                 N1A N1B ─ pump_wells     ├── sense_pair: Rsense VOUT-X,
+   EN ──┤ supply_ok    │                 P1B P2B   (drawn, Magic) │
+        │ (ENI)        │                 N1A N1B ─ pump_wells     ├── sense_pair: Rsense VOUT-X,
         │            GNDCP                                        │   Rref X-REFN
         │              │                                          ├── prereg ── VAMP
         │        pass_stage ◄── GATE ◄─┬── error_amp ◄── X ───────┤
-        │        (pass NMOS, Miller    ├── ov_limit (armed by ARM)
-        │         Cc + Rz, 20 pF)      └── hold_on (HOLDB, ARM)
+        │        (pass NMOS, Miller    │   (LOWB: VOUT well low)
+        │         Cc + Rz, 20 pF,      ├── ceiling (armed by ARM)
+        │         hold-on source)      └── hold_on (HOLDB, ARM)
    VSS ─┴── REFN held 1.25 V below VDD by the user's reference
 
 The error amplifier holds X, the junction of Rsense (500 kOhm) and Rref

@@ -574,3 +574,326 @@ series NMOS gated by HOLDB, so the limiter, whose comparator has no headroom
 while VAMP is low, cannot pull the gate down against the hold-on. The
 simulator's device bypass was turned off, because it moved the stability
 figure at ss_cold, 50 uA from 11.1 to 26.7 % (``doc/notes.rst``).
+
+Review of the drawn rail
+------------------------
+
+The rail with its pump core drawn and extracted was reviewed from the
+waveforms of the clean-clone CI run of d1b160e and from runs with disturbances
+that the benches did not apply. Every locked row was met; these findings are
+about the start-up and restart, the model and two budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The limiter acted on the pass gate with the Miller branch open, and the
+       20 pF GNDCP decoupling held the amplitude up after it tripped. At
+       ff_hot, VDD = 3.6 V, GATE fell to 0.06 V at 0.75 us, GNDCP then rose
+       at 1 to 3 V/us and VOUT - VDD climbed from 2.8 to 3.28 V. The start-up
+       peak was 3.18, 3.06 and 3.31 V (tt, ss_cold, ff_hot) and near 3.2 V
+       after a restart, with prereg's native gate at 5.466 V at ss_cold.
+     - VOUT leaves the window upward at every start; 0.6 % of oxide margin
+     - The start-up plan below: no full-amplitude hold, a paced rise and an
+       amplitude ceiling while armed, the loop closed throughout.
+     - startup_peak, startup_peak_36, restart_peak, stress_margin
+   * - R23
+     - After the trip VOUT drifted down on the rail's own 22 uA and left the
+       window from above at 1.7 us; the loop took over when ARM fell with the
+       amplitude at 0.93 V and undershot to 2.35 V. The number of trips
+       changed with the corner.
+     - start-up shape depends on the corner
+     - As R22: one sequence with no limiter trip.
+     - startup_peak, startup_time, startup_goal
+   * - R24
+     - VDD falling below its range and returning within 1 us with EN high
+       restarted the pump at full amplitude, and VOUT - VDD reached 4.18 V
+       (VOUT = 7.8 V) at ff_hot for about 1 us.
+     - VOUT far above its window after a supply event
+     - As R22, and a bench of its own.
+     - supply_return, supply_return_peak
+   * - R25
+     - The model agreed with the transistors at tt alone (6.1 %); 49.7 % and
+       46.2 % off at ss_cold and ff_hot, where the trip count differed. Its
+       fit at ss_cold gave a coupling of 1.12 and VD = 1.03 V.
+     - the model cannot stand in for the rail away from tt
+     - A start-up that a one-pole loop with a paced amplitude describes, and a
+       pump fit that stays physical.
+     - model_startup (tt), model_startup_corners (ss_cold, ff_hot)
+   * - R26
+     - The planted fault of a hold-on ten times weaker moved no figure: the
+       hold-on only lifted about 0.3 pF of pass gate.
+     - a planted fault not caught
+     - No design is weakened to catch it. With the paced hold-on its current
+       sets the rise, so the fault is kept and re-aimed at the row that its
+       slower start misses.
+     - the weak_holdon fault
+   * - R27
+     - The rail draws 22.4 uA from VOUT at tt against a budget of 15 uA; each
+       microampere from VOUT costs about 2.8 uA from VDD.
+     - efficiency margin
+     - Left open for the step on the clock path's current. Removing ov_limit
+       takes nothing off it, since the limiter drew no current once disarmed.
+     - idle_current
+   * - R28
+     - Bias and detector resistors total about 20,000 um of 0.35 um
+       res_high_po (10,000 um in ov_limit), more area than the pump core once
+       drawn.
+     - area of the drawn rail
+     - ov_limit goes with the new start-up, and pass_stage loses its two
+       110-square bias resistors. The hold_on, error_amp and prereg strips
+       (about 9,600 um) stay open for the step that draws those blocks. The
+       new divider is 400 squares of 1 um res_high_po.
+     - the area of each drawn block in the README
+
+Start-up plan
+-------------
+
+This plan replaces the hold-on, the armed window and the limiter of the drawn
+rail. It was written after scratch runs of the schematic cells with the
+extracted core (the figures below), before the cells were redrawn.
+
+Principle
+~~~~~~~~~
+
+The regulated amplitude is 1.59 to 1.79 V at 0 and 50 uA over the corners,
+against a full amplitude of 2.7 to 3.6 V. At full amplitude the pump heads for
+VOUT - VDD near 5.9 V with a 0.25 us constant, so VOUT crosses the window at
+up to 15 V/us and a pump that delivers 0.2 to 0.4 V in each half period
+cannot be stopped inside 2.8 V by a comparator that acts a clock period
+later. The rail therefore never runs at full amplitude while starting. The
+amplitude rises at a paced rate and is held under a ceiling a little above
+what regulation needs, so VOUT approaches its set point from below on the
+pump's own output constant, and the loop, closed from the moment the
+amplifier has supply, trims the amplitude with its own Miller slew.
+
+Sequence
+~~~~~~~~
+
+1. EN low: the phases stop, GATE is held at VSS and a PMOS holds GNDCP at VDD,
+   so the amplitude is zero. Without it the pass device's leakage pulled
+   GNDCP to VSS at ff_hot, and the first period after enable ran at full
+   amplitude.
+2. EN high, amplifier without supply (HOLDB low): the hold-on is a PMOS of
+   W/L = 0.42/2 from VDD into GATE, 10 to 20 uA over the corners. The Miller
+   branch (5 pF in series with 97 kOhm) is closed at all times, so GATE
+   rises to the pass device's VGS and the amplitude then ramps at Ih/Cc,
+   2 to 4 V/us. The pass device is held on, as before; only its drive is
+   paced.
+3. The ceiling: while ARM is high, a new cell compares a tap of a
+   res_high_po divider across the amplitude (5 units from VDD to the tap, 3
+   to GNDCP) with REFN in an NMOS pair, and mirrors the REFN side's current
+   with a gain of 8 into a sink on GATE. The pair balances when 0.625 of the
+   amplitude equals VDD - REFN = 1.25 V, so the ceiling is 2.0 V, set by a
+   resistor ratio and the reference, with no threshold in it. The sink
+   overcomes the hold-on's current, or the amplifier's own 4 uA after the
+   release, about 0.1 to 0.2 V below that. ARM is high from enable through
+   the hold-on, stays high while the amplifier reports that VOUT is well
+   below its set point (step 6), and falls about 1.5 us after both have
+   ended.
+4. The hold-on releases when VAMP has headroom (VOUT - VDD of 1.2 to 1.6 V).
+   The amplifier then drives GATE into the same closed Miller branch. At the
+   ceiling the pump's open-circuit output is at most about 0.5 V above the
+   set point, so VOUT approaches it at a few volts per microsecond and the
+   amplifier, slewing the amplitude at about 1 V/us, takes up the difference.
+   The integrator's state is the amplitude itself, so nothing winds up.
+5. ARM falls: the ceiling's tail and divider switch off and its sink is
+   pulled off. Regulation needs less than the ceiling at every corner, so
+   nothing moves, except that at 50 uA the soft ceiling has held VOUT - VDD
+   at 2.27 to 2.35 V, and the loop completes the last 0.15 to 0.25 V.
+6. Deficit: error_amp gets a copy of the current in its INN-side load
+   (LOWB). That current is half the tail in regulation and falls towards
+   zero as X drops below VDD. A sink of a sixteenth of the tail pulls LOWB
+   low once X is 0.14 to 0.18 V below VDD (VOUT - VDD of 1.95 to 2.07 V),
+   and hold_on then holds its arming delay discharged, so ARM stays high. A
+   5 to 50 uA step takes X about 50 mV below VDD, and the ceiling's sag at
+   50 uA about 80 mV, so neither reaches it.
+
+ov_limit and the open Miller branch of the armed window are removed. Nothing
+opens the loop, and no start-up depends on a count of limiter trips.
+
+Restart
+~~~~~~~
+
+Any fall of VOUT that takes VAMP's headroom drops HOLDB, and ARM with it, as
+before and with no timer. The hold-on then sources into GATE as at enable,
+and the ceiling holds the amplitude near 2 V while VOUT is held down, instead
+of the full amplitude that the saturated amplifier and the old hold-on gave.
+When the pull-down ends the rise is the one of step 4. An EN glitch runs the
+whole sequence from step 1, because EN low presets GNDCP and resets the
+hold-on's arming delay.
+
+A supply that falls below its range and returns within 1 us keeps VOUT
+nearly where it was while VDD is low, because only the load discharges it,
+so VOUT - VDD is large during the dip (up to 3.29 V at ff_hot, VDD = 1.8 V)
+and small right after VDD's return (1.4 V). VAMP keeps its headroom, so the
+hold-on does not act. GNDCP follows VDD's return by only about half, since
+the pump capacitors in their low phase load it as much as its decoupling, so
+the amplitude jumps from 1.3 to 2.05 V at ff_hot. Without step 6 the loop
+alone recovered the deficit with its Miller slew and overshot to 2.84 V at
+ff_hot; with it the deficit arms the ceiling within about 0.2 us and the
+return is a restart.
+
+Scratch figures
+~~~~~~~~~~~~~~~
+
+Schematic cells with the extracted core, ngspice with the sign-off's options,
+5 to 12 us transients (scratch runs, not kept as benches). Peak is the
+largest VOUT - VDD after the event; entry is the time from the event to the
+window for good (50 ns period averages). The restart is the restart bench's
+1 kOhm pull-down to VDD for 1 us; the supply event is VDD to 1.8 V in
+100 ns, 0.7 us there and back in 100 ns; peaks of the supply event are taken
+after VDD's return.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - start-up, 0 uA: peak, entry
+     - 2.51 V, 1.35 us
+     - 2.49 V, 1.70 us
+     - 2.52 V, 1.10 us
+   * - start-up, 50 uA: peak, entry
+     - 2.53 V, 1.60 us
+     - 2.44 V, 2.10 us
+     - 2.53 V, 1.65 us
+   * - start-up at VDD = 3.6 V, 0 / 50 uA: peak
+     - 2.51 / 2.54 V
+     - 2.51 / 2.56 V
+     - as above
+   * - restart, 0 / 50 uA: peak
+     - 2.57 / 2.54 V
+     - 2.67 / 2.53 V
+     - 2.53 / 2.54 V
+   * - supply event, 0 / 50 uA: peak after return
+     - 2.57 / 2.53 V
+     - 2.50 / 2.52 V
+     - 2.67 / 2.54 V
+   * - EN low for 100 ns: peak
+     -
+     - 2.51 V (50 uA)
+     - 2.51 V (0 uA)
+
+Rows
+~~~~
+
+Own rows of ``signoff/rail.toml``, every corner unless stated:
+
+* startup_peak: the largest VOUT - VDD from enable to the end of the start-up
+  bench, at most 2.8 V, at 0 and 50 uA. startup_peak_36 is the same row at
+  VDD = 3.6 V.
+* startup_goal: enable to the window at 50 uA, at most 3 us.
+* restart_peak: the largest VOUT - VDD after the restart bench's release, at
+  0 and 50 uA, at most 2.8 V; restart keeps its settled value at 0 uA too.
+* supply_return and supply_return_peak: a new bench, VDD to 1.8 V and back
+  within 1 us at 50 uA; VOUT - VDD 10 us after VDD's return within 2.2 to
+  2.8 V, and its largest value after the return at most 2.8 V. The value
+  during the dip is printed and not judged: VDD is then outside the
+  specification's range, and VOUT holds its charge.
+* stress_margin: the stress bench's largest gate oxide voltage, at most 5.3 V,
+  with a supply dip and return added to its sequence.
+* model_startup_corners: model_startup at ss_cold and ff_hot, at most 15 %.
+* ceiling_level and ceiling_idle: the new cell alone (amplitude at which the
+  sink reaches 10 uA; GATE current with ARM low).
+
+The rows of ov_limit (limit_trip, limit_delay, limit_trip_sigma,
+limit_idle) go with the cell.
+
+Questions for the review
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Whether the ceiling holds at every corner and at VDD 2.7 and 3.6 V, with
+the sink against the hold-on's current; whether the soft ceiling can stop a
+start at 50 uA at ss_cold; whether the supply event's 2.78 V at ff_hot hides
+a worse depth or duration; and whether any path lets the amplitude reach full
+value with VOUT low while EN is high.
+
+Review of the start-up plan
+---------------------------
+
+One reviewer who had no part in the plan read the specification and the plan
+above and worked the cases through scratch copies of the planned cells (about
+120 transients of 4 to 12 us at the three corners, at 2.7 and 3.6 V, and six
+mismatch seeds at ff_hot). The supply events of that review held REFN, EN and
+the clock at their steady levels through the dip; the benches that followed
+make them follow VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - VDD dipping to 1.0 V or lower: after the return VOUT - VDD reached
+       2.96 V (ff_hot, 0 uA, 0.3 us low), 3.05 V (ff_hot, 50 uA), 3.13 V
+       (ff_hot, 50 uA, 0.5 V), 2.82 to 2.93 V at tt and 3.06 V at ss, 3.6 V.
+       VAMP was below VDD for about 0.2 us after the return, so LOWB came from
+       an unpowered amplifier and stayed high, READY stayed high and ARM low,
+       while the return coupled GATE up to 1.27 V and the amplitude to 2.5 V
+       with VOUT - VDD at 0.96 V.
+     - the amplitude near full with VOUT low and EN high
+     - A new cell, supply_ok, withdraws the rail's internal enable after VDD
+       has dipped: a node charged from VDD follows it down through a drain
+       junction and holds the enable off for 150 to 230 ns after the return,
+       long enough to preset GNDCP, pull GATE down and reset the arming
+       delay. At ss_cold no device of the cell conducts at 1.0 V, so the
+       enable is not withdrawn there; the 50 uA case still peaks at 2.53 V,
+       and the 0 uA case peaks at 2.80 V (scratch), which is left open.
+     - supply_return and supply_return_peak at 1.0 and 1.8 V;
+       supply_ok_delay, supply_ok_hold_off
+   * - S2
+     - The stress figure at ss_cold, VDD = 3.6 V, is 5.434 V in steady
+       regulation: the gate of prereg's natives (PG) against their substrate
+       body, with VAMP - VDD = 1.02 V. The start-up does not set it, so
+       stress_margin cannot pass at ss_cold whatever the start-up does.
+     - stress_margin at ss_cold
+     - Lowering PG at slow and cold without losing VAMP headroom at fast and
+       hot; see ``doc/notes.rst`` for the attempts.
+     - stress_margin, prereg_gate, prereg_headroom
+   * - S3
+     - After the release the ceiling balanced the amplifier's 4 uA at 1.64
+       to 1.72 V, below the 1.77 to 1.79 V that 50 uA needs, so VOUT - VDD
+       was held at 2.23 V at ff_hot until ARM fell (2.20 to 2.28 V over six
+       seeds, one seed below the window until 2.75 us). LOWB tripped about
+       70 mV below that level, close to an arming that never ends.
+     - start-up goal at ff_hot, 50 uA; a near lock-up
+     - The pair is W/L = 20/1 in weak inversion, its tail a copy of half a
+       hold-on current (so the sink tracks the current it fights), the sink
+       gain 6, and the divider 5 : 2.88 (ceiling 1.97 V). The ceiling now
+       takes 4 uA at 1.75 to 1.87 V and 15 uA at 1.88 to 1.98 V; LOWB trips
+       at X 0.14 to 0.18 V below VDD, and the sag at 50 uA is gone.
+     - ceiling_level, ceiling_hold, ceiling_sink, amp_low_trip, startup_goal
+   * - S4
+     - Re-enable with VOUT still charged, 0 uA: VOUT - VDD fell to 1.35 V
+       once EN returned (ff_hot, EN low 1 us) and took 1.4 to 3.8 us to
+       re-enter the window, because VAMP keeps its headroom, the hold-on does
+       not act, and the amplitude grows only at the amplifier's slew from a
+       gate at VSS.
+     - slow re-entry at 0 uA; no limit broken
+     - Not mended: at 50 uA, where the start-up goal is set, the re-entry
+       takes 0.4 to 1.8 us, and no row bounds the 0 uA re-entry. It is
+       stated in the datasheet.
+     - stress_started (the stress bench re-enables after 2 us)
+
+Checks that held up in this review: start-up peaks of 2.50 to 2.56 V with
+entry in 1.1 to 2.1 us at 50 uA at every corner and at 2.7 and 3.6 V; restart
+peaks of 2.53 to 2.76 V; the ceiling against the hold-on balancing at 1.84 to
+1.95 V with 13 to 99 uA of spare sink at 2.7 V of amplitude; load steps
+settling in 0.70 to 1.25 us with no crossing, X dipping 41 to 61 mV, ARM
+never rising; EN low for 50 ns to 2 us with peaks at most 2.52 V; supply dips
+to 1.4 V and above at most 2.72 V; 8.9 nA from VDD when disabled at ff_hot;
+no lock-up over six seeds. The plan's text gave the LOWB sink as a quarter of
+the tail where the netlist had an eighth; both are now a sixteenth.

@@ -478,3 +478,92 @@ Pump fit outside its range at ss_cold
   where the limiter's delay at the start-up's own rise rate, not at the
   bench's 2 V/us, sets the number of trips. Not mended; the row is judged at
   tt.
+
+Closed-loop start-up
+--------------------
+
+The runs below are scratch runs of the schematic cells with the extracted
+core (ngspice with the sign-off's options, 4 to 9 us transients), made while
+the start-up plan was written.
+
+Pass gate held on a replica diode
+  Holding GATE on the 1:5 diode of the armed window during the hold-on, so
+  that the pump drew a limited current, gave 215 uA of pass current at
+  ss_cold and about 1 mA at ff_hot, since the diode's feed came from VDD
+  through a resistor. ss_cold at 50 uA never started (VOUT fell to 2 V below
+  VDD) and ff_hot at 0 uA peaked at 3.83 V. Fix: the hold-on paces the
+  amplitude through the closed Miller branch and a ceiling bounds it.
+
+Ceiling of two PMOS diodes
+  A ceiling set by two PMOS VSG from VDD to GNDCP sat near 2.6 V at ss_cold
+  (each VSG about 1.3 V at a few microamperes and -40 C), which is the full
+  amplitude there, and near 1.6 V at ff_hot, below what 50 uA needs. The
+  restart at ss_cold, 50 uA peaked at 3.28 V. Fix: a res_high_po divider
+  across the amplitude against REFN, which puts the ceiling at
+  1.25 V / 0.625 = 2.0 V at every corner.
+
+Full amplitude at enable
+  With EN low the pass device's leakage pulled GNDCP to VSS at ff_hot (it
+  sat near VDD - 0.5 V at tt), so the first period after enable ran at full
+  amplitude and the paced hold-on had nothing to pace: 3.67 V at ff_hot,
+  0 uA. Fix: a PMOS holds GNDCP at VDD while EN is low.
+
+Ceiling comparator
+  The first ceiling was a five-transistor comparator whose output drove the
+  GATE sink. Its output could not fall below the pair's tail node, 1.2 to
+  2 V at ff_hot, so the sink was always on and the rail never started there.
+  With a PMOS second stage it worked but cycled with a 150 ns period, GATE
+  swinging between 0.07 and 1.5 V. Fix: no second stage; the pair steers its
+  tail, and the REFN side's current is mirrored with a gain of 8 into the
+  sink.
+
+Soft ceiling
+  With a degenerated pair (W/L = 1/2) the sink balanced the amplifier's 4 uA
+  well below 2 V, and at 50 uA VOUT - VDD sagged to 1.6 V while armed (tt,
+  restart). Fix: a pair of W/L = 4/1; the sag is now 2.27 to 2.35 V.
+
+Supply return with the ceiling disarmed
+  VDD falling to 1.8 V for 0.7 us and returning: GNDCP followed the return by
+  only about half, since the pump capacitors in their low phase load it as
+  much as its decoupling, so the amplitude jumped from 1.3 to 2.05 V at
+  ff_hot while VOUT - VDD was at 1.4 V. VAMP kept its headroom, the hold-on
+  did not act, and the loop alone overshot to 2.84 V (ff_hot, 50 uA). Fix:
+  error_amp reports a deficit (LOWB), which keeps ARM and the ceiling on
+  while VOUT - VDD is below about 2 V. The peak after the return is then
+  2.52 to 2.54 V at 50 uA.
+
+Deficit threshold
+  With a sink of an eighth of the tail, LOWB fell at VOUT - VDD of 2.05 to
+  2.16 V, within 0.1 V of the ceiling's sag at 50 uA, and a sag below it
+  would have kept the rail armed. Fix: a sixteenth of the tail, 1.95 to
+  2.07 V (X 0.14 to 0.18 V below VDD).
+
+Start-up beyond the rated load
+  At 100 uA from enable the rail starts at tt and ff_hot (3.7 us), and at
+  ss_cold it does not: the ceiling holds the amplitude near 2 V where the old
+  hold-on gave the full 2.7 V, and at -40 C that does not lift VOUT against
+  twice the rated load. The specification's 50 uA starts at every corner.
+  Not mended.
+
+Native gate against its substrate at slow, cold and 3.6 V
+  The stress figure at ss_cold, VDD = 3.6 V, is set in steady regulation by
+  prereg's PG node, the gate of the two natives, whose body is the
+  substrate: PG sits one NMOS VGS and one native VGS above VDD. The target
+  of 5.3 V needs PG lower by about 0.13 V there, while VAMP - VDD at ff_hot
+  must stay at or above 0.8 V (prereg_headroom). Scratch operating points of
+  prereg alone, VOUT at VDD + 2.5 V and 12 uA on VAMP, PG at ss_cold, 3.6 V
+  and VAMP - VDD at ff_hot:
+
+  ========================================  ========  ===============
+  Attempt                                    PG        VAMP - VDD, ff
+  ========================================  ========  ===============
+  as drawn (diode W = 2 um)                  5.434 V   0.850 V
+  1: diode W = 8 um                          5.342 V   0.739 V
+  2: chain current halved (mirror W = 2)     5.387 V   0.786 V
+  3: diode W = 8 um, replica W = 160 um      5.322 V   0.713 V
+  ========================================  ========  ===============
+
+  Every change that lowers PG at slow and cold lowers the headroom at fast
+  and hot by about as much, because both follow the same NMOS VGS, and none
+  of the three meets both. The cells stay as drawn and stress_margin stays
+  open at ss_cold with its figure.

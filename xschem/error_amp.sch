@@ -126,6 +126,24 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 T {VGS plus 0.2 V for the NMOS cascodes} -690 255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -200 0 0 {name=M8L L=8 W=4 nf=1 model=pfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+T {copy of the INN-side load current} 1140 -245 0 0 0.2 0.2 {}
+C {opin.sym} 1180 40 0 0 {name=p21 lab=LOWB}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 230 0 0 {name=MLR L=4 W=0.5 nf=1 model=nfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+T {a sixteenth of the tail: LOWB falls} 290 180 0 0 0.2 0.2 {}
+T {once X is 0.14 to 0.18 V below VDD} 290 198 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 230 0 1 {name=l22 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 330 0 0 {name=MLS L=0.5 W=0.42 nf=1 model=nfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+T {off with EN low} 560 285 0 0 0.2 0.2 {}
 N -400 -400 -350 -400 {lab=}
 N -350 -400 -250 -400 {lab=}
 N -250 -400 -100 -400 {lab=}
@@ -242,3 +260,27 @@ N -200 380 845 380 {lab=}
 N 845 380 845 170 {lab=}
 N -350 330 -350 420 {lab=}
 N -350 300 -350 330 {lab=}
+N 900 -400 1120 -400 {lab=}
+N 1120 -400 1120 -230 {lab=}
+N 1120 -200 1120 -230 {lab=}
+N 720 -250 720 -200 {lab=}
+N 720 -200 1080 -200 {lab=}
+N 1120 -170 1120 40 {lab=}
+N 1120 40 1180 40 {lab=}
+N 1120 40 700 40 {lab=}
+N 700 40 700 120 {lab=}
+N 700 120 620 120 {lab=}
+N 620 120 620 170 {lab=}
+N 620 170 540 170 {lab=}
+N 540 170 540 200 {lab=}
+N -40 150 -40 100 {lab=}
+N -40 100 210 100 {lab=}
+N 210 100 210 230 {lab=}
+N 210 230 500 230 {lab=}
+N 540 260 540 300 {lab=}
+N 80 320 80 270 {lab=}
+N 80 270 460 270 {lab=}
+N 460 270 460 330 {lab=}
+N 460 330 500 330 {lab=}
+N 540 330 540 360 {lab=}
+N 540 360 540 420 {lab=}

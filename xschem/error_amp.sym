@@ -8,7 +8,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 120 {}
+B 4 -60 -20 60 140 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VAMP dir=inout}
 L 4 -80 0 -60 0 {}
 T {VAMP} -55 -6 0 0 0.2 0.2 {}
@@ -27,5 +27,8 @@ T {OUT} -55 74 0 0 0.2 0.2 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=EN dir=in}
 L 4 -80 100 -60 100 {}
 T {EN} -55 94 0 0 0.2 0.2 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=LOWB dir=out}
+L 4 -80 120 -60 120 {}
+T {LOWB} -55 114 0 0 0.2 0.2 {}
 T {@symname} -50 -40 0 0 0.3 0.3 {}
-T {@name} -50 125 0 0 0.2 0.2 {}
+T {@name} -50 145 0 0 0.2 0.2 {}

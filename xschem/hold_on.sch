@@ -157,6 +157,30 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {opin.sym} 2340 100 0 0 {name=p25 lab=ARMB}
 C {opin.sym} 2520 -250 0 0 {name=p26 lab=ARM}
+C {ipin.sym} 1270 220 0 0 {name=p43 lab=LOWB}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1350 160 0 0 {name=MLP L=0.5 W=0.42 nf=1 model=pfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+T {an inverter} 1390 115 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1370 100 0 0 {name=l44 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1350 280 0 0 {name=MLN L=0.5 W=0.42 nf=1 model=nfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1470 220 0 0 {name=MRS L=0.5 W=1 nf=1 model=nfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+T {holds the arming delay} 1400 380 0 0 0.2 0.2 {}
+T {discharged while VOUT is low} 1400 398 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1350 430 0 0 {name=MLE L=0.5 W=0.42 nf=1 model=nfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+T {no crowbar from a floating LOWB with EN low} 1150 470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1330 430 0 0 {name=l61 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1370 280 0 0 {name=l62 sig_type=std_logic lab=VSS}
 N -300 -760 0 -760 {lab=}
 N 0 -760 220 -760 {lab=}
 N 880 -450 1000 -450 {lab=}
@@ -298,3 +322,21 @@ N 2340 -280 2340 -150 {lab=}
 N 2340 -150 2360 -150 {lab=}
 N 2340 -150 2340 100 {lab=}
 N 2400 -250 2520 -250 {lab=}
+N 1270 220 1310 220 {lab=}
+N 1310 160 1330 160 {lab=}
+N 1310 160 1310 220 {lab=}
+N 1310 220 1310 280 {lab=}
+N 1310 280 1330 280 {lab=}
+N 1370 100 1370 130 {lab=}
+N 1370 160 1370 130 {lab=}
+N 1370 190 1370 220 {lab=}
+N 1370 220 1370 250 {lab=}
+N 1370 220 1450 220 {lab=}
+N 1490 190 1490 -200 {lab=}
+N 1490 -200 1600 -200 {lab=}
+N 1490 220 1490 250 {lab=}
+N 1490 250 1490 340 {lab=}
+N 1490 340 1490 500 {lab=}
+N 1370 310 1370 400 {lab=}
+N 1370 460 1370 500 {lab=}
+N 1370 430 1370 460 {lab=}

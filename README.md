@@ -10,22 +10,22 @@ The technique follows F. Bîzîitu, "On-chip 500uA at 5V above battery Dual-Chai
  VDD ─┬───────────────┬────────────────────────────┬───────────────┐
       │               │                            │               │
  CLK ─┤ phase_gen ────┤ cap_driver x4 ── P1A P2A ── pump_core ──────┴── VOUT ── tank_cap ── VDD
- EN  ─┤ C1 phases:    │ (last stage     P1B P2B    (drawn, Magic)  │
-      │ highs apart;  │  VDD/GNDCP)     N1A N1B ── pump_wells      ├── sense_pair: Rsense VOUT-X,
-      │ C2 phases:    │                                            │   Rref X-REFN, EN switch
-      │ lows apart    GNDCP                                        │
+ EN ──┤ supply_ok:    │ (last stage     P1B P2B    (drawn, Magic)  │
+      │ ENI, held off │  VDD/GNDCP)     N1A N1B ── pump_wells      ├── sense_pair: Rsense VOUT-X,
+      │ after a dip   GNDCP                                        │   Rref X-REFN, EN switch
       │               │                                            ├── prereg (native follower) ── VAMP
-      │         pass_stage ◄── GATE ◄─┬── error_amp (from VAMP) ◄──┤   INN = X, INP = VDD
-      │         NMOS pass device,     ├── ov_limit (armed by ARM: X above VDD + 55 to 76 mV
-      │         Miller Cc + Rz across │   pulls GATE to VSS)
-      │         it, 20 pF GNDCP-VDD   └── hold_on (from VDD: HOLDB pulls GATE to VDD while
-      │                                   VAMP lacks headroom; ARM for about 1.5 us after)
+      │         pass_stage ◄── GATE ◄─┬── error_amp (from VAMP) ◄──┤   INN = X, INP = VDD;
+      │         NMOS pass device,     │   LOWB low while X is 0.14 to 0.18 V below VDD
+      │         Miller Cc + Rz,       ├── ceiling (while ARM: sinks GATE current once
+      │         20 pF GNDCP-VDD,      │   0.635 (VDD - GNDCP) passes VDD - REFN)
+      │         hold-on source        └── hold_on (HOLDB while VAMP lacks headroom;
+      │                                   ARM with it, while LOWB is low and 1.5 us after)
  VSS ─┴── bench: REFN held 1.25 V below VDD by its own source; 20 pF and the load current on VOUT
 ```
 
-The amplifier holds X, the junction of Rsense (500 kOhm) and Rref (250 kOhm), at VDD, so VOUT - VDD = 1.25 V x Rsense/Rref. error_amp is a symmetrical OTA with an NMOS input pair and cascoded outputs (Gm about 30 uS); its second stage is the pass device in pass_stage, an NMOS of W = 80 um that sinks the pump's input current from GNDCP, with a 5 pF MIM capacitor in series with 97 kOhm from its gate to GNDCP. prereg feeds the amplifier and the limiter from VOUT, about 1 V above VDD.
+The amplifier holds X, the junction of Rsense (500 kOhm) and Rref (250 kOhm), at VDD, so VOUT - VDD = 1.25 V x Rsense/Rref. error_amp is a symmetrical OTA with an NMOS input pair and cascoded outputs (Gm about 30 uS); its second stage is the pass device in pass_stage, an NMOS of W = 80 um that sinks the pump's input current from GNDCP, with a 5 pF MIM capacitor in series with 97 kOhm from its gate to GNDCP. prereg feeds the amplifier from VOUT, about 1 V above VDD.
 
-Start-up and restart: hold_on is powered from VDD and has no timer. While EN is high and VAMP lacks headroom (VOUT - VDD below about 1.1 to 1.8 V), it pulls the pass gate to VDD, so the pass device is in triode, GNDCP sits near VSS and the pump runs at full amplitude. When VAMP has headroom the hold-on releases, and ARM stays high for a further 1.1 to 2.0 us. While ARM is high the Miller branch is open and held, the gate is held at the same level, and ov_limit cuts the gate to VSS while VOUT is above its trip. When ARM falls the branch closes and the loop regulates; ov_limit is then disarmed, so a load release is left to the loop. Any later fall of VOUT that takes the headroom away starts the hold-on again.
+Start-up and restart: the rail never runs at full amplitude while VOUT rises. With EN low a PMOS holds GNDCP at VDD, so the amplitude starts at zero. While VAMP lacks headroom (VOUT - VDD below about 1.2 to 1.6 V), hold_on's HOLDB turns on a PMOS of W/L = 0.42/2 in pass_stage that sources 10 to 20 uA into the pass gate through the Miller branch, which is never opened, so the amplitude ramps at 2 to 4 V/us. While ARM is high (from enable, through the hold-on, while the amplifier's LOWB reports VOUT well below its set point, and for about 1.5 us after), the ceiling cell compares 0.635 of the amplitude, from a res_high_po divider, with VDD - REFN in an NMOS pair and sinks current from the gate: it takes the hold-on's current near 1.9 V of amplitude and the amplifier's own 4 uA near 1.8 V, just above the 1.6 to 1.8 V that regulation needs. VOUT then approaches the set point from below on the pump's own output time constant and the loop, closed throughout, trims the amplitude. Any event that drops VOUT far enough re-arms the same sequence, with no timer. supply_ok withdraws the rail's internal enable for 150 to 230 ns after VDD returns from a dip below its range, so a deep dip restarts the rail from zero amplitude.
 
 ## Ports
 
@@ -119,7 +119,7 @@ Results of `signoff run signoff/core.toml` in the same run, on the drawn and ext
 
 | Path | Content |
 |---|---|
-| `xschem/` | leaf cells, one xschem schematic and symbol each |
+| `xschem/` | leaf cells, one xschem schematic and symbol each: phase_gen, cap_driver, pump_core, pump_wells, tank_cap, sense_pair, error_amp, prereg, hold_on, pass_stage, ceiling, supply_ok |
 | `spice/rail.spice` | the rail, a SPICE subcircuit of the leaf cells |
 | `xschem/rail.sym` | the rail's symbol for xschem testbenches, which has no schematic of its own. Its netlist line is an instance of `rail`, and the netlist of a testbench that places it includes `spice/rail.spice` |
 | `layout/` | the Magic Tcl script of the pump core and the script of its PNG |
