@@ -77,83 +77,6 @@ proc value_near {series time} {
     measure::mean_between $times $values [expr {$time - $period}] [expr {$time + $period}]
 }
 
-# least squares
-
-# y = slope x + intercept
-proc fit_line {xs ys} {
-    set n [llength $xs]
-    if {$n < 2 || $n != [llength $ys]} {
-        error "a line needs two or more points, not $n"
-    }
-    set mx [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
-    set my [expr {[tcl::mathop::+ {*}$ys] / double($n)}]
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $mx) ** 2}]
-        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
-    }
-    if {$sxx == 0.0} {
-        error "a line through points of one abscissa"
-    }
-    set slope [expr {$sxy / $sxx}]
-    return [list $slope [expr {$my - $slope * $mx}]]
-}
-
-# z = first x + second y + constant, or without the constant
-proc fit_plane {xs ys zs {constant 1}} {
-    set rows {}
-    foreach x $xs y $ys {
-        lappend rows [expr {$constant ? [list $x $y 1.0] : [list $x $y]}]
-    }
-    set size [llength [lindex $rows 0]]
-    if {[llength $rows] <= $size} {
-        error "a fit of $size coefficients needs more than [llength $rows] points"
-    }
-    for {set i 0} {$i < $size} {incr i} {
-        for {set j 0} {$j <= $size} {incr j} {
-            set normal($i,$j) 0.0
-        }
-    }
-    foreach row $rows z $zs {
-        for {set i 0} {$i < $size} {incr i} {
-            for {set j 0} {$j < $size} {incr j} {
-                set normal($i,$j) [expr {$normal($i,$j) + [lindex $row $i] * [lindex $row $j]}]
-            }
-            set normal($i,$size) [expr {$normal($i,$size) + [lindex $row $i] * $z}]
-        }
-    }
-    # Gauss-Jordan with partial pivoting
-    for {set i 0} {$i < $size} {incr i} {
-        set pivot $i
-        for {set k [expr {$i + 1}]} {$k < $size} {incr k} {
-            if {abs($normal($k,$i)) > abs($normal($pivot,$i))} {
-                set pivot $k
-            }
-        }
-        if {abs($normal($pivot,$i)) < 1e-300} {
-            error "the points do not fix a plane"
-        }
-        for {set j 0} {$j <= $size} {incr j} {
-            set swap $normal($i,$j)
-            set normal($i,$j) $normal($pivot,$j)
-            set normal($pivot,$j) $swap
-        }
-        for {set k 0} {$k < $size} {incr k} {
-            if {$k == $i} continue
-            set factor [expr {$normal($k,$i) / $normal($i,$i)}]
-            for {set j $i} {$j <= $size} {incr j} {
-                set normal($k,$j) [expr {$normal($k,$j) - $factor * $normal($i,$j)}]
-            }
-        }
-    }
-    set coefficients {}
-    for {set i 0} {$i < $size} {incr i} {
-        lappend coefficients [expr {$normal($i,$size) / $normal($i,$i)}]
-    }
-    return $coefficients
-}
-
 # line through the period averages of a series inside a window
 proc fit_window {series from to} {
     set xs {}
@@ -164,7 +87,7 @@ proc fit_window {series from to} {
             lappend ys $value
         }
     }
-    fit_line $xs $ys
+    measure::fit_line $xs $ys
 }
 
 proc require {condition message} {
@@ -206,7 +129,7 @@ foreach level $open_levels {
     lappend open_outputs [measure::mean_between {*}$output [expr {$end - 0.4e-6}] $end]
     incr k
 }
-lassign [fit_line $open_levels $open_outputs] open_slope open_intercept
+lassign [measure::fit_line $open_levels $open_outputs] open_slope open_intercept
 set coupling [expr {0.5 * $open_slope}]
 require {$coupling > 0.5 && $coupling < 1.0} "coupling a = $coupling is not that of a pump stage (0.5 to 1)"
 
@@ -239,12 +162,12 @@ for {set k 0} {$k < 2 * [llength $levels]} {incr k} {
 }
 
 # with VOUT low the first switches limit the current, which grows from an amplitude of VCLK_ON
-lassign [fit_line $low_amplitudes $low_currents] charge_gain intercept
+lassign [measure::fit_line $low_amplitudes $low_currents] charge_gain intercept
 require {$charge_gain > 0} "the pump's current with VOUT low does not grow with the amplitude"
 set vclk_on [expr {-$intercept / $charge_gain}]
 
 # supply current: a share of the pump's output current and a charge per period that follows the amplitude
-lassign [fit_plane $currents $amplitudes $supply 0] current_gain charge_current
+lassign [measure::fit_plane $currents $amplitudes $supply 0] current_gain charge_current
 
 # load steps: 20 to 250 uA while the pump is at its limit, whose change of slope gives the
 # capacitance VOUT charges, then 5 to 75 uA near the set point for Rout, with the change of
@@ -307,7 +230,7 @@ foreach time [lindex $amplitude 0] value [lindex $amplitude 1] {
         lappend ramp_values $value
     }
 }
-lassign [fit_line $ramp_times $ramp_values] slope_hold intercept
+lassign [measure::fit_line $ramp_times $ramp_values] slope_hold intercept
 require {$slope_hold > 0} "the hold-on did not ramp the amplitude"
 set t_hold [expr {-$intercept / $slope_hold - $enable}]
 

@@ -83,37 +83,47 @@ at that supply or temperature. The source column says what was simulated:
 - X: the drawn and extracted pump core alone;
 - M: the real-number model.
 
-The figures of S+X, S and X come from run A, ``.ci/run`` on a clean clone of
-commit 0928534 (2026-12-23), file ``build/signoff/rail/spec/values.csv``. The
-schematics were redrawn after that run with their netlists unchanged.
+The figures of S+X, S and X come from run C, ``.ci/run`` on a clean clone of
+commit c9ffbc2 (2026-12-23), file ``build/signoff/rail/spec/values.csv``, and
+for the core from ``build/signoff/core/spec/values.csv`` of the same run.
 
 ======================================  ======  ======  ======  =======  ======  ======
 Parameter                               Min     Typ     Max     Limit    Unit    Source
 ======================================  ======  ======  ======  =======  ======  ======
 VOUT - VDD, 0 uA, 15 us after enable    2.500   2.500   2.502   2.2-2.8  V       S+X
 VOUT - VDD, 50 uA, 15 us after enable   2.500   2.501   2.501   2.2-2.8  V       S+X
-VOUT - VDD, 0 uA, mismatch (3 sigma)    2.483           2.518   2.2-2.8  V       S+X
-Enable to 2.2-2.8 V, 50 uA              0.597   1.257   1.257   10       us      S+X
-Ripple, 50 uA                           20.1    23.6    27.0    75       mV pp   S+X
-Ripple, 5 uA                            8.84    10.1    10.3    75       mV pp   S+X
-Load step 5 to 50 uA, settling to 30 mV 0.965   1.117   1.190   3        us      S+X
-Load step 50 to 5 uA, settling to 30 mV 0.961   0.995   1.111   3        us      S+X
+VOUT - VDD, 0 uA, mismatch (3 sigma)    2.480           2.527   2.2-2.8  V       S+X
+Enable to 2.2-2.8 V, 50 uA              1.264   1.432   2.105   10       us      S+X
+Peak VOUT - VDD at start-up, 0/50 uA    2.503   2.518   2.525   2.8      V       S+X
+Peak at start-up, VDD 3.6 V             2.502   2.523   2.526   2.8      V       S+X
+Peak after a restart, 0/50 uA           2.524   2.658   2.671   2.8      V       S+X
+Peak after VDD returns from 1.0/1.8 V   2.521   2.531   2.826   2.8      V       S+X
+Ripple, 50 uA                           20.2    23.8    27.1    75       mV pp   S+X
+Ripple, 5 uA                            6.34    8.37    10.4    75       mV pp   S+X
+Load step 5 to 50 uA, settling to 30 mV 0.935   1.104   1.184   3        us      S+X
+Load step 50 to 5 uA, settling to 30 mV 0.952   0.978   1.078   3        us      S+X
 Band crossings during a load step       0       0       0       1                S+X
-Overshoot, 2 % reference step, 0 uA     0.07    5.02    6.01    20       %       S+X
-Overshoot, 2 % reference step, 50 uA    4.80    7.56    11.6    20       %       S+X
-Supply current, 50 uA                           358.5           600      uA      S+X
-Supply current, 0 uA                            207.3           250      uA      S+X
-Zero-load current / full-amplitude core 0.111   0.111   0.132   0.5              S+X
-Disabled supply current, 85 C           0.005   0.0099  0.0171  1        uA      S+X
+Overshoot, 2 % reference step, 0 uA     5.93    5.93    7.01    20       %       S+X
+Overshoot, 2 % reference step, 50 uA    5.93    7.26    10.3    20       %       S+X
+Supply current, 50 uA                           359.6           600      uA      S+X
+Supply current, 0 uA                            208.2           250      uA      S+X
+Zero-load current / full-amplitude core 0.112   0.112   0.130   0.5              S+X
+Disabled supply current, 85 C           0.0052  0.0102  0.0176  1        uA      S+X
 VOUT - VDD after a VDD ramp with EN on  2.500   2.500   2.502   2.2-2.8  V       S+X
-VOUT - VDD after a restart, 50 uA       2.500   2.500   2.501   2.2-2.8  V       S+X
-Largest gate oxide voltage, VDD 3.6 V   5.113   5.271   5.466   5.5      V       S+X
-Largest MIM voltage, VDD 3.6 V          3.700   4.228   4.886   5.0      V       S+X
+VOUT - VDD after a restart, 0/50 uA     2.500   2.500   2.502   2.2-2.8  V       S+X
+Largest gate oxide voltage, VDD 3.6 V   5.054   5.239   5.459   5.5      V       S+X
+Largest MIM voltage, VDD 3.6 V          3.650   3.659   3.670   5.0      V       S+X
 Amplifier gain                                  65.4            60 min   dB      S
 Amplifier offset (sigma)                        2.07            3        mV      S
-Limiter trip, X above VDD               56.4    66.1    74.1    33-100   mV      S
+Ceiling at the amplifier's 4 uA         1.756   1.801   1.868   1.7-1.95 V       S
+Ceiling at 15 uA                        1.887   1.917   1.984   2.05     V       S
+LOWB trip, X below VDD                  143.6   166.8   183.2   100-250  mV      S
 Core output current, VOUT = VDD + 2.8 V 352.1   530.8   576.1   50 min   uA      X
 ======================================  ======  ======  ======  =======  ======  ======
+
+The peak after VDD's return at ss_cold from 1.0 V, 2.826 V, exceeds its limit
+and the largest gate oxide voltage at ss_cold, 5.459 V, exceeds the own limit of
+5.3 V (it meets the specification's 5.5 V); both stand in ``signoff/pending``.
 
 The ripple is the peak to peak of VOUT over 1 us, from 14.0 to 15.0 us after
 enable at 50 uA, and over the 0.5 us before the load step at 5 uA. It is read
@@ -128,22 +138,37 @@ clock period, because the clock ripple alone would fill much of the 30 mV band.
 Start-up and restart
 --------------------
 
-With EN low the phases are held, the sense path is open and the amplifier and
-limiter have no bias. VOUT sits a switch drop below VDD. When EN rises, hold_on
-pulls the pass gate to VDD, so the pass device is in triode, GNDCP sits near VSS
-and the pump runs at full amplitude. Once VAMP has headroom (VOUT - VDD of 1.24
-to 1.64 V over corners, block bench) the hold-on releases and ARM stays high for
-a further 1.17 to 1.88 us. While ARM is high the pass gate sits on a clamp, the
-Miller branch is open, and ov_limit pulls the gate to VSS whenever X rises
-56 to 74 mV above VDD, which is VOUT - VDD of about 2.7 V. At tt the start-up
-goes through two such trips before ARM falls, so VOUT - VDD peaks near 2.95 V
-and enters 2.2 to 2.8 V for good 1.26 us after enable. When ARM falls the
-branch closes, the limiter is disarmed and the loop regulates.
+With EN low the phases are held, the sense path is open, the amplifier has no
+bias, GATE is at VSS and GNDCP is held at VDD, so the clock amplitude is zero.
+VOUT sits a switch drop below VDD.
 
-The hold-on has no timer. Any later event that takes the amplifier's headroom
-away, such as a clock gap, an EN glitch or a VDD ramp, starts it again. After
-VOUT is pulled to VDD through 1 kOhm for 1 us at 50 uA, the rail is back at
-2.500 to 2.501 V 10 us later at every corner (S+X, run A).
+When EN rises, the amplifier has no supply yet, so hold_on's HOLDB turns on a
+PMOS that sources 10 to 20 uA into the pass gate. The Miller branch is never
+opened, so once the gate reaches the pass device's VGS the amplitude ramps at
+1.6 to 2.9 V/us (model bench). From enable, and for as long as the hold-on acts
+or VOUT - VDD is below about 2.0 V, and for about 1.5 us after, ARM is high and
+the ceiling sinks current from the gate once 0.635 of the amplitude exceeds
+VDD - REFN. It balances the hold-on's current at about 1.9 V of amplitude and the
+amplifier's own 4 uA at about 1.8 V, just above the 1.6 to 1.8 V that
+regulation needs, and well below the full 2.7 to 3.6 V. The hold-on releases
+once VAMP has headroom (VOUT - VDD of 1.3 to 1.7 V). VOUT then approaches its
+set point from below on the pump's own output time constant, and the loop,
+closed from the release, trims the amplitude. There is no limiter and no trip.
+
+Nothing in this sequence has a timer. A fall of VOUT that takes VAMP's headroom
+away restarts the hold-on, and a fall of VOUT - VDD below about 2.0 V re-arms the
+ceiling through the amplifier's LOWB output. After VDD dips below its range,
+supply_ok holds the rail's internal enable off for 150 to 230 ns once VDD is
+back (tt and ff_hot), so a deep dip restarts the rail from zero amplitude. At
+ss_cold no device of supply_ok conducts at VDD = 1.0 V and the enable stays on;
+a dip to 1.0 V there peaks at 2.53 V at 50 uA and at 2.80 V at 0 uA (scratch
+run, schematic with the extracted core).
+
+After a re-enable with VOUT still charged at 0 uA, VOUT - VDD falls to about
+1.35 V and re-enters the window 1.4 to 3.8 us after EN returns, because VAMP
+keeps its headroom and the amplitude grows only at the amplifier's slew (review
+runs, schematic with the extracted core). At 50 uA it re-enters within 0.4 to
+1.8 us.
 
 .. image:: startup.png
 
@@ -163,80 +188,85 @@ The model
 (``vdd``, ``vss``, ``refn`` and ``vout`` real, ``en`` and ``clk`` logic) and the
 load current ``iload`` as a real input. It steps every 1 ns and integrates
 
-  Ctot dVOUT/dt = max(0, VDD + 2 a Vclk - VD - VOUT) / Rout - Iload - Isense
+  Ctot dVOUT/dt = S - Iload - Isense,
+  S = max(0, min((VDD + 2 a Vclk - VD - VOUT) / Rout, CHARGE_GAIN (Vclk - VCLK_ON)))
 
-where Vclk = VDD - GNDCP. The clamp at zero stands for the pump's switches,
-which conduct one way. Vclk is held at its full value while the hold-on acts,
-follows the clamp level with the loop pole while the limiter is armed, decays
-while the limiter holds the gate (at once down to the amplitude at which the
-pump stops, then with TAU_DROP), and is set by the regulation loop
-(Vclk = KP e + KI integral of e, with e the error of VOUT - VDD, through the same
-pole) once ARM has fallen. The supply current is IDD_GAIN times the pump's output
-current plus IDD_PER_VOLT times Vclk.
+where Vclk = VDD - GNDCP. The clamp at zero stands for the pump's switches, which
+conduct one way, and the second limit for its first switches, which set the
+current while VOUT is far below its set point. The amplitude moves as the Miller
+branch lets it,
+
+  Vclk = Vc + TZ r,  dVc/dt = r,
+
+with r the current into the gate over the Miller capacitance: SLOPE_HOLD while
+the hold-on acts, KI times the error of VOUT - VDD, at most SLEW, once it has
+released, less the ceiling's share while ARM is high, which takes all of r at
+VCLK_HELD (hold-on) or VCLK_CEILING (amplifier) and an e-fold more or less per
+CEILING_WIDTH about it. ARM is high from enable, while the hold-on acts, while
+VOUT - VDD is below V_DEFICIT, and for T_ARM after. With EN low the amplitude is
+zero. The supply current is IDD_GAIN times S plus IDD_PER_VOLT times Vclk.
 
 Every parameter comes from block runs of the bench ``model`` at the same corner,
-made in the same run that uses them (``benches/model.tcl``):
+made in the same run that uses them (``benches/model.tcl``, decks in
+``benches/model/``): the core and drivers with GNDCP held by a source at three
+amplitudes near open circuit (a and VD from the slope and intercept), and at four
+amplitudes through 390 Ohm with VOUT held low and at VDD + 2.4 V (CHARGE_GAIN,
+VCLK_ON, supply-current terms); load steps at the current limit and near the set
+point (Ctot, Rout); the pass stage alone (TZ); the ceiling alone (its width); the
+rail with EN low (V_OFF), with its clock stopped (Isense, the ratio) and with VOUT
+held by a source along a fixed sequence (the hold-on's ramp and release, the two
+ceilings, the deficit level, the arming window, KI and SLEW).
 
-- the core and its drivers with GNDCP held at VSS at 500 uA, then with GNDCP
-  1.1 V above VSS at 100 and 200 uA: full amplitude, Rout, Ctot from the step's
-  time constant, a, VD and the supply-current terms;
-- the rail with its clock stopped and VOUT held at VDD + 2.5 V: Isense and the
-  resistor ratio;
-- the rail with VOUT held by a source and moved through the hold-on release, the
-  limiter's trip, a drop back below the set point and steps of 0.1 V about the
-  set point: the release level, the trip level, the arming window, the clamp
-  amplitude, the loop pole, the recovery delay and the loop gains.
+Run C is ``.ci/run`` on a clean clone of commit c9ffbc2 (2026-12-23), whose
+model bench made these parameters (S+X block runs, model in Icarus 13):
 
-Run B is ``signoff sim signoff/rail.toml model --corner C`` for each corner C
-(S+X block runs, model in Icarus 13). The parameters below were made before the
-last six schematics were redrawn, on netlists with the same devices and
-connections. The final sources at tt give the same figures within 0.2 %
-(Rout 5.768 kOhm, VD 0.231 V) and the start-up error quoted below. Its
-parameters:
+==============  ============  ============  ============  ========================================
+Parameter       tt            ss_cold       ff_hot        Meaning
+==============  ============  ============  ============  ========================================
+ROUT            5.67 kOhm     4.98 kOhm     6.30 kOhm     pump output resistance
+COUPLING        0.984         0.988         0.984         a, open-circuit fit over 1.7 to 2.5 V
+VD              0.519 V       0.633 V       0.419 V       switch drop, same fit
+CTOT            32.3 pF       31.0 pF       33.3 pF       capacitance charged at the current limit
+CHARGE_GAIN     349 uA/V      333 uA/V      314 uA/V      current limit per volt of amplitude
+VCLK_ON         1.087 V       1.139 V       0.945 V       amplitude at which charge starts to pass
+ISENSE          20.8 uA       16.8 uA       24.3 uA       drawn from VOUT by the rail itself
+T_HOLD          -241 ns       -10 ns        -410 ns       start of the hold-on's ramp (negative: a
+                                                          step at enable)
+SLOPE_HOLD      2.79 V/us     1.59 V/us     2.48 V/us     the hold-on's ramp of the amplitude
+VCLK_HELD       1.849 V       1.750 V       1.868 V       ceiling against the hold-on
+V_RELEASE       1.513 V       1.698 V       1.319 V       VOUT - VDD at the hold-on release
+V_RETURN        1.032 V       1.235 V       0.828 V       VOUT - VDD at which it takes hold again
+VCLK_CEILING    1.705 V       1.778 V       1.654 V       ceiling against the amplifier
+CEILING_WIDTH   70.1 mV       58.6 mV       82.6 mV       amplitude per e-fold of the ceiling's share
+V_DEFICIT       2.084 V       2.154 V       2.028 V       VOUT - VDD below which LOWB falls
+T_ARM           1.473 us      1.866 us      1.159 us      ARM after the hold-on and deficit end
+TZ              523 ns        685 ns        402 ns        Rz times the Miller capacitance
+KI              1.77 /us      1.82 /us      1.81 /us      amplitude rate per volt of VOUT error
+SLEW            0.618 V/us    0.479 V/us    0.745 V/us    the amplifier's full current over Cc
+V_OFF           -0.316 V      -0.497 V      -0.224 V      VOUT - VDD with EN low, no load
+IDD_GAIN        2.94          2.92          2.98          supply current per ampere of output
+IDD_PER_VOLT    100.5 uA/V    90.1 uA/V     102.9 uA/V    supply current per volt of amplitude
+==============  ============  ============  ============  ========================================
 
-=============  ==========  ==========  ==========  =====================================
-Parameter      tt          ss_cold     ff_hot      Meaning
-=============  ==========  ==========  ==========  =====================================
-VCLK_FULL      3.188 V     2.603 V     3.486 V     driver swing with GNDCP at VSS
-ROUT           5.77 kOhm   5.90 kOhm   6.28 kOhm   pump output resistance
-COUPLING       0.918       1.12        0.890       a, fitted
-VD             0.230 V     1.030 V     -0.010 V    switch drop, fitted
-CTOT           42.3 pF     46.7 pF     40.5 pF     capacitance charged by VOUT
-ISENSE         22.4 uA     17.3 uA     23.9 uA     drawn from VOUT by the rail itself
-V_RELEASE      1.498 V     1.688 V     1.294 V     VOUT - VDD at the hold-on release
-T_ARM          1.488 us    1.880 us    1.174 us    arming window
-V_TRIP         2.858 V     2.858 V     2.858 V     limiter acts, ramp of 2 V/us
-VCLK_ARMED     2.064 V     1.811 V     2.326 V     amplitude while armed
-TAU_LOOP       44.6 ns     46.0 ns     30.2 ns     pole of the amplitude
-TAU_DROP       1.30 us     1.40 us     1.14 us     decay of the amplitude while limited
-T_RECOVER      146 ns      196 ns      124 ns      gate held low after VOUT falls back
-KP             0.498       0.459       0.460       proportional gain
-KI             2.33 /us    2.56 /us    2.20 /us    integral gain
-IDD_GAIN       2.78        2.71        2.77        supply current per ampere of output
-IDD_PER_VOLT   95.3 uA/V   103.5 uA/V  99.2 uA/V   supply current per volt of amplitude
-=============  ==========  ==========  ==========  =====================================
+The fitted a stays below 1 by only about 1.5 % at every corner; over the
+narrower range of 1.6 to 2.0 V of amplitude every fit tried gave a slope near
+2.0 to 2.05, so a circuit change that moves it can make the bench reject its own
+fit.
 
-COUPLING and VD are a straight-line fit of the open-circuit output between the
-armed and the full amplitude. At ss_cold the fit gives a above 1, which shows
-that the output is not linear in the amplitude there.
-
-The model's start-up time at 50 uA is measured as for the transistors (enable
-to the period-averaged VOUT - VDD inside 2.2 to 2.8 V for good), and 1.178 us against
-at tt the model enters the window 1.180 us after enable against 1.257 us on the
-transistors, an error of 6.1 % (limit 15 % at tt, run B). At ss_cold the error
-is 49.7 % (0.300 against 0.597 us) and at ff_hot 46.2 % (1.792 against
-1.226 us). The limiter's trip level is taken on a ramp of 2 V/us, so it holds
-the limiter's delay at that rate only. The slow rise at ss_cold trips the
-transistors near 2.71 V, and the fast rise at ff_hot overshoots to 3.15 V, so
-the number of trips in the arming window differs from the model there. The
-model is therefore characterised at tt only. A planted fault of the top level
-that feeds the C1 driver of chain B with chain A's phases moves the figure to
-149 % (transistors 0.917 us, model 2.287 us, ``signoff sim`` on a patched copy
-at tt). The model's own
-testbench (``model/rail_tb.sv``, run by ``make model-test`` and by the
-project's tests) checks enable, start-up, a load step and disable, and fails on
-any NaN output or a figure out of range. Its test feeds it three broken copies
-of the model, each of which must fail.
+The model's start-up time at 50 uA is measured as for the transistors (enable to
+the period-averaged VOUT - VDD inside 2.2 to 2.8 V for good). In run C the model enters the window 1.575, 2.034 and 1.278 us after enable
+against 1.432, 2.105 and 1.264 us on the transistors (tt, ss_cold, ff_hot), an
+error of 10.0, 3.3 and 1.1 % (limit 15 %).
+The bench also prints whether the transistors entered the window in its run
+(row model_reference); where they do not, the error it prints is only a lower
+bound. A planted fault of the top level that feeds the C1 driver of chain B with
+chain A's phases keeps the transistors out of the window (VOUT - VDD at 1.34 V
+after 6 us) while the model enters it after 2.26 us, so both model rows fail
+(60.5 % as a lower bound, ``signoff sim`` of the model bench on a patched copy
+at tt). The model's own testbench (``model/rail_tb.sv``, run by ``make
+model-test`` and by the project's tests) checks enable, start-up and its peak, a
+load step and disable, and fails on any NaN output or a figure out of range. Its
+test feeds it three broken copies of the model, each of which must fail.
 
 Duty-cycled operation (model)
 -----------------------------
@@ -244,16 +274,15 @@ Duty-cycled operation (model)
 ``make duty`` runs the model bench at each corner and then the model through two
 frames of 500 us. Each frame holds a receive slot of 150 us at 5 uA and a
 transmit slot of 150 us at 50 uA, with the rail disabled for 150 us and 50 us
-after them. The results are from the model, with the parameters of run B
-(``tclsh model/duty.tcl`` on each corner's parameters file). The start-up
-peaks at ss_cold and ff_hot carry the model's errors stated above.
+after them. The results are from the model, with the parameters of run C
+(``tclsh model/duty.tcl`` on each corner's parameters file).
 
 =========================================  ========  ========  ========
 Figure (model)                             tt        ss_cold   ff_hot
 =========================================  ========  ========  ========
-Average supply current over 1 ms (uA)      178.2     179.2     180.2
-Lowest VOUT - VDD, 10 us into a slot (V)   2.498     2.500     2.498
-Highest VOUT - VDD in a slot (V)           2.859     2.858     3.010
+Average supply current over 1 ms (uA)      186.6     169.5     195.4
+Lowest VOUT - VDD, 10 us into a slot (V)   2.4999    2.4997    2.4999
+Highest VOUT - VDD in a slot (V)           2.5000    2.5000    2.4999
 =========================================  ========  ========  ========
 
 Layout
@@ -264,7 +293,7 @@ drawn by ``layout/pump_core.tcl`` in Magic, with chain B mirrored from chain A
 about the centre line. It measures 146.42 x 166.21 um (24,336 um2). It is clean
 under Magic's and the kit's KLayout DRC rules as run by signoff (density and
 antenna rules were not run), and matches its schematic under Netgen (16 devices,
-9 ports, run A). The rest of the rail is not drawn.
+9 ports, run C). The rest of the rail is not drawn.
 
 .. image:: pump_core_layout.png
 
@@ -285,9 +314,9 @@ Real-number model          ``model/rail.sv``
 Open items
 ----------
 
-``signoff/pending`` lists what is not met. The planted fault of a hold-on ten
-times weaker is not caught: with the hold-on PMOS at L = 20 um in place of 2 um
-the transistors still enter the window 1.255 us after enable, against 1.257 us,
-and the model agrees with them to 5.8 %. The hold-on only lifts the pass gate,
-about 0.3 pF with the Miller branch open, and a tenth of its current still does
-so in tens of nanoseconds. Only the pump core is drawn.
+``signoff/pending`` lists what is not met. The largest gate oxide voltage at
+ss_cold, VDD = 3.6 V, is 5.459 V in steady regulation, on the gate of prereg's
+natives against their substrate body, above the own limit of 5.3 V and inside
+the specification's 5.5 V. The peak after VDD returns from 1.0 V at ss_cold,
+50 uA, is 2.826 V against 2.8 V. Only the pump core is drawn; the drawn phase
+generator, capacitor driver and sense divider are not built yet.

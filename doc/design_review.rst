@@ -631,9 +631,10 @@ about the start-up and restart, the model and two budgets.
        hold-on only lifted about 0.3 pF of pass gate.
      - a planted fault not caught
      - No design is weakened to catch it. With the paced hold-on its current
-       sets the rise, so the fault is kept and re-aimed at the row that its
-       slower start misses.
-     - the weak_holdon fault
+       sets the rise; a hold-on ten times weaker leaves VOUT below VSS at
+       50 uA at every corner (scratch runs), so the fault now fails
+       startup_goal.
+     - the weak_holdon fault, fails spec:startup_goal
    * - R27
      - The rail draws 22.4 uA from VOUT at tt against a budget of 15 uA; each
        microampere from VOUT costs about 2.8 uA from VDD.
@@ -850,8 +851,9 @@ make them follow VDD.
        junction and holds the enable off for 150 to 230 ns after the return,
        long enough to preset GNDCP, pull GATE down and reset the arming
        delay. At ss_cold no device of the cell conducts at 1.0 V, so the
-       enable is not withdrawn there; the 50 uA case still peaks at 2.53 V,
-       and the 0 uA case peaks at 2.80 V (scratch), which is left open.
+       enable is not withdrawn there, and the return from 1.0 V at 50 uA
+       peaks at 2.826 V (sign-off run of c9ffbc2); it stays open in
+       ``signoff/pending`` after three attempts (``doc/notes.rst``).
      - supply_return and supply_return_peak at 1.0 and 1.8 V;
        supply_ok_delay, supply_ok_hold_off
    * - S2

@@ -567,3 +567,26 @@ Native gate against its substrate at slow, cold and 3.6 V
   and hot by about as much, because both follow the same NMOS VGS, and none
   of the three meets both. The cells stay as drawn and stress_margin stays
   open at ss_cold with its figure.
+
+Supply return from 1.0 V at slow and cold
+  The sign-off run of c9ffbc2 read 2.826 V at ss_cold, 50 uA, after VDD
+  returned from 1.0 V (row supply_return_peak). The 50 uA load discharges
+  VOUT during the dip, so VOUT - VDD is 1.36 V at the return; VAMP is then
+  only 0.33 V above VDD, so LOWB, sourced by the amplifier, stays high; the
+  hold-on's detector does not drop HOLDB within the 0.3 us that VAMP is low;
+  and supply_ok, at -40 C with VDD at 1.0 V, never withdrew the enable. The
+  return couples GATE up to 1.23 V and the amplitude to 2.1 V with ARM low,
+  and the loop alone overshoots. Attempts on that deck (scratch copies of the
+  sign-off run): as drawn, 2.826 V; the LOWB sink doubled (MLR W = 1 um),
+  2.823 V; supply_ok's first inverter skewed further (8/0.5 against
+  0.42/8), 2.826 V. None is kept; the row stays open at ss_cold. A scratch
+  run with REFN, EN and the clock held at their steady levels through the
+  dip had read 2.53 V for the same case, which is why it was missed before
+  the sign-off run.
+
+Start-up bench on a rail that never starts
+  The planted fault of a hold-on ten times weaker keeps VOUT below VSS at
+  50 uA, and the start-up bench's post-processing stopped on "never
+  settles", so signoff saw no value and counted no catch. The bench now gives
+  a rail that is still outside the window at the end the whole window of
+  15 us, a lower bound that fails startup_time and startup_goal.

@@ -333,7 +333,7 @@ gnuplot doc/load_step.png [join [list \
     [caption $run] \
     "plot '$data' using 1:2 with lines lw 1 lc rgb '#1f4e9a' title 'VOUT - VDD'"] \n]
 
-set folder [run_folder $out/typical/spec/restart/tt*]
+set folder [run_folder $out/typical/spec/restart/tt_iload_5e-05*]
 set data $out/curves/restart.dat
 envelope $folder/restart.txt 15e-6 0 $data
 gnuplot doc/restart.png [join [list \

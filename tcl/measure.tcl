@@ -4,7 +4,7 @@ package provide measure 1.0
 namespace eval measure {
     namespace export read_header read_table column times unzip period_average averaged_column \
         settling_time band_crossings overshoot_pct mean_between peak_to_peak swing crossing_time read_netlist flatten_devices \
-        device_columns largest_gate_voltage largest_cap_voltage report
+        device_columns largest_gate_voltage largest_cap_voltage report fit_line fit_plane
 
     variable mos_models {
         sky130_fd_pr__nfet_g5v0d10v5
@@ -847,4 +847,81 @@ proc measure::report {name value {channel stdout}} {
         error "figure $name is not a finite number: \"$value\""
     }
     puts $channel [format "%s = %.6e" $name $value]
+}
+
+# least squares
+
+# y = slope x + intercept
+proc measure::fit_line {xs ys} {
+    set n [llength $xs]
+    if {$n < 2 || $n != [llength $ys]} {
+        error "a line needs two or more points, not $n"
+    }
+    set mx [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set my [expr {[tcl::mathop::+ {*}$ys] / double($n)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mx) ** 2}]
+        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+    }
+    if {$sxx == 0.0} {
+        error "a line through points of one abscissa"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$my - $slope * $mx}]]
+}
+
+# z = first x + second y + constant, or without the constant
+proc measure::fit_plane {xs ys zs {constant 1}} {
+    set rows {}
+    foreach x $xs y $ys {
+        lappend rows [expr {$constant ? [list $x $y 1.0] : [list $x $y]}]
+    }
+    set size [llength [lindex $rows 0]]
+    if {[llength $rows] <= $size} {
+        error "a fit of $size coefficients needs more than [llength $rows] points"
+    }
+    for {set i 0} {$i < $size} {incr i} {
+        for {set j 0} {$j <= $size} {incr j} {
+            set normal($i,$j) 0.0
+        }
+    }
+    foreach row $rows z $zs {
+        for {set i 0} {$i < $size} {incr i} {
+            for {set j 0} {$j < $size} {incr j} {
+                set normal($i,$j) [expr {$normal($i,$j) + [lindex $row $i] * [lindex $row $j]}]
+            }
+            set normal($i,$size) [expr {$normal($i,$size) + [lindex $row $i] * $z}]
+        }
+    }
+    # Gauss-Jordan with partial pivoting
+    for {set i 0} {$i < $size} {incr i} {
+        set pivot $i
+        for {set k [expr {$i + 1}]} {$k < $size} {incr k} {
+            if {abs($normal($k,$i)) > abs($normal($pivot,$i))} {
+                set pivot $k
+            }
+        }
+        if {abs($normal($pivot,$i)) < 1e-300} {
+            error "the points do not fix a plane"
+        }
+        for {set j 0} {$j <= $size} {incr j} {
+            set swap $normal($i,$j)
+            set normal($i,$j) $normal($pivot,$j)
+            set normal($pivot,$j) $swap
+        }
+        for {set k 0} {$k < $size} {incr k} {
+            if {$k == $i} continue
+            set factor [expr {$normal($k,$i) / $normal($i,$i)}]
+            for {set j $i} {$j <= $size} {incr j} {
+                set normal($k,$j) [expr {$normal($k,$j) - $factor * $normal($i,$j)}]
+            }
+        }
+    }
+    set coefficients {}
+    for {set i 0} {$i < $size} {incr i} {
+        lappend coefficients [expr {$normal($i,$size) / $normal($i,$i)}]
+    }
+    return $coefficients
 }

@@ -748,5 +748,58 @@ test report-2.3 {a name with a space fails} -body {
     measure::report "ripple mv" 1.0
 } -returnCodes error -result {figure name "ripple mv" is not a plain word}
 
+test fit-1.1 {a line through exact points} -body {
+    lassign [measure::fit_line {0 1 2 3} {1 3 5 7}] slope intercept
+    list [near $slope 2.0 1e-12] [near $intercept 1.0 1e-12]
+} -result {1 1}
+
+test fit-1.2 {the order of the points does not matter} -body {
+    lassign [measure::fit_line {3 0 2 1} {7 1 5 3}] slope intercept
+    list [near $slope 2.0 1e-12] [near $intercept 1.0 1e-12]
+} -result {1 1}
+
+test fit-1.3 {a falling line keeps its sign} -body {
+    lassign [measure::fit_line {0 1 2} {4 2 0}] slope intercept
+    list [near $slope -2.0 1e-12] [near $intercept 4.0 1e-12]
+} -result {1 1}
+
+test fit-1.4 {one point fails} -body {
+    measure::fit_line {1} {2}
+} -returnCodes error -match glob -result {a line needs two or more points*}
+
+test fit-1.5 {points of one abscissa fail} -body {
+    measure::fit_line {1 1 1} {1 2 3}
+} -returnCodes error -result {a line through points of one abscissa}
+
+test fit-1.6 {unequal lists fail} -body {
+    measure::fit_line {1 2 3} {1 2}
+} -returnCodes error -match glob -result {a line needs two or more points*}
+
+test fit-2.1 {a plane through exact points} -body {
+    set xs {0 1 0 1 2}
+    set ys {0 0 1 1 3}
+    set zs {}
+    foreach x $xs y $ys {lappend zs [expr {3.0 * $x - 2.0 * $y + 0.5}]}
+    lassign [measure::fit_plane $xs $ys $zs] a b c
+    list [near $a 3.0 1e-9] [near $b -2.0 1e-9] [near $c 0.5 1e-9]
+} -result {1 1 1}
+
+test fit-2.2 {a plane without its constant, coefficients not swapped} -body {
+    set xs {1 2 0 3}
+    set ys {0 1 2 5}
+    set zs {}
+    foreach x $xs y $ys {lappend zs [expr {4.0 * $x + 0.25 * $y}]}
+    lassign [measure::fit_plane $xs $ys $zs 0] a b
+    list [near $a 4.0 1e-9] [near $b 0.25 1e-9]
+} -result {1 1}
+
+test fit-2.3 {too few points fail} -body {
+    measure::fit_plane {0 1 2} {0 1 2} {0 1 2}
+} -returnCodes error -match glob -result {a fit of 3 coefficients needs more than 3 points}
+
+test fit-2.4 {points on one line do not fix a plane} -body {
+    measure::fit_plane {0 1 2 3} {0 2 4 6} {0 1 2 3}
+} -returnCodes error -result {the points do not fix a plane}
+
 file delete -force $scratch_path
 cleanupTests

@@ -85,7 +85,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 960 -60 0 0 {name=l41 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1000 -150 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {with EN: EN low discharges the arming delay, so every enable arms the limiter} 780 -20 0 0 0.2 0.2 {}
+T {with EN: EN low discharges the arming delay, so every enable arms the ceiling} 780 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1180 -350 0 0 {name=MH1P L=0.5 W=1 nf=1 model=pfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -40,61 +40,72 @@ Start-up and restart: the rail never runs at full amplitude while VOUT rises. Wi
 
 ## Results
 
-All figures below come from one run of `.ci/run` (which runs `signoff run signoff/rail.toml` and `signoff run signoff/core.toml`) on a clean clone of commit 0928534, on 2026-12-23, with an empty HOME; they were copied from that run's `build/signoff/rail/spec/values.csv` and `build/signoff/core/spec/values.csv`. Corners: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, high R and C) and ff_hot (3.6 V, 85 C, low R and C); a row with VDD 3.6 V or 85 C runs every corner at that supply or temperature. The netlist column says what was simulated: "rail, S+X" is the whole rail from the schematics with estimated wire loads and the pump core drawn and extracted; "block, S" is a block bench on schematics alone. Every row below is met. model_startup was added after that run; its figure comes from `signoff sim signoff/rail.toml model --corner tt` on the committed model bench. The planted fault of a hold-on ten times weaker is not caught and stands in `signoff/pending`.
+All figures below come from one run of `.ci/run` (which runs `signoff run signoff/rail.toml` and `signoff run signoff/core.toml`) on a clean clone of commit c9ffbc2, on 2026-12-23, with an empty HOME; they were copied from that run's `build/signoff/rail/spec/values.csv` and `build/signoff/core/spec/values.csv`. Corners: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, high R and C) and ff_hot (3.6 V, 85 C, low R and C); a row with VDD 3.6 V or 85 C runs every corner at that supply or temperature. The netlist column says what was simulated: "rail, S+X" is the whole rail from the schematics with estimated wire loads and the pump core drawn and extracted; "block, S" is a block bench on schematics alone; "model" is the real-number model against one rail start-up. Two own rows are unmet and stand in `signoff/pending`: stress_margin and supply_return_peak, both at ss_cold. In that run the planted fault weak_holdon was not counted as caught, because the start-up bench's post-processing stopped on a rail that never started; the bench now reports such a rail as 15 us, and that change was made after the run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | function_tt, 50 uA | 2.2 to 2.8 V | 2.501 |  |  | rail, S+X | met |
 | regulation, 0 uA | 2.2 to 2.8 V | 2.500 | 2.500 | 2.502 | rail, S+X | met |
 | regulation, 50 uA | 2.2 to 2.8 V | 2.501 | 2.500 | 2.501 | rail, S+X | met |
-| regulation_mismatch, 0 uA, 3sigma of 10 samples | 2.2 to 2.8 V | 2.483 / 2.518 |  |  | rail, S+X | met |
-| startup_time, 50 uA | at most 10 us | 1.257 | 0.5965 | 1.226 | rail, S+X | met |
-| ripple, 50 uA | at most 75 mV | 23.60 | 20.13 | 26.98 | rail, S+X | met |
-| load_current, 50 uA | at most 600 uA | 358.5 |  |  | rail, S+X | met |
-| step_settle_heavy | at most 3 us | 1.117 | 1.190 | 0.9651 | rail, S+X | met |
-| step_settle_light | at most 3 us | 0.9947 | 1.111 | 0.9610 | rail, S+X | met |
+| regulation_mismatch, 0 uA, 3sigma of 10 samples | 2.2 to 2.8 V | 2.480 / 2.527 |  |  | rail, S+X | met |
+| startup_time, 50 uA | at most 10 us | 1.432 | 2.105 | 1.264 | rail, S+X | met |
+| startup_goal, 50 uA | at most 3 us | 1.432 | 2.105 | 1.264 | rail, S+X | met |
+| startup_peak, 0 / 50 uA | at most 2.8 V | 2.507 / 2.518 | 2.503 / 2.517 | 2.514 / 2.525 | rail, S+X | met |
+| startup_peak_36, 0 / 50 uA, VDD 3.6 V | at most 2.8 V | 2.507 / 2.523 | 2.502 / 2.526 | 2.514 / 2.525 | rail, S+X | met |
+| ripple, 50 uA | at most 75 mV | 23.84 | 20.18 | 27.09 | rail, S+X | met |
+| load_current, 50 uA | at most 600 uA | 359.6 |  |  | rail, S+X | met |
+| step_settle_heavy | at most 3 us | 1.104 | 1.184 | 0.935 | rail, S+X | met |
+| step_settle_light | at most 3 us | 0.978 | 1.078 | 0.952 | rail, S+X | met |
 | step_crossings_heavy | at most 1 | 0 | 0 | 0 | rail, S+X | met |
 | step_crossings_light | at most 1 | 0 | 0 | 0 | rail, S+X | met |
-| idle_ratio | at most 0.5 | 0.1111 | 0.1320 | 0.1154 | rail, S+X | met |
-| idle_current | at most 250 uA | 207.3 |  |  | rail, S+X | met (stretch) |
-| disabled_current, 85 C | at most 1 uA | 0.0099 | 0.005 | 0.0171 | rail, S+X | met |
-| stability, 0 uA | at most 20 % | 5.016 | 0.0699 | 6.012 | rail, S+X | met |
-| stability, 50 uA | at most 20 % | 7.563 | 11.59 | 4.803 | rail, S+X | met |
+| idle_ratio | at most 0.5 | 0.1116 | 0.1300 | 0.1160 | rail, S+X | met |
+| idle_current | at most 250 uA | 208.2 |  |  | rail, S+X | met (stretch) |
+| disabled_current, 85 C | at most 1 uA | 0.0102 | 0.0052 | 0.0176 | rail, S+X | met |
+| stability, 0 uA | at most 20 % | 5.93 | 7.01 | 6.98 | rail, S+X | met |
+| stability, 50 uA | at most 20 % | 7.26 | 10.35 | 5.93 | rail, S+X | met |
 | powerup, 0 uA | 2.2 to 2.8 V | 2.500 | 2.500 | 2.502 | rail, S+X | met |
-| oxide_stress, VDD 3.6 V | at most 5.5 V | 5.271 | 5.466 | 5.113 | rail, S+X | met |
-| amp_polarity | 1 | 1.000 |  |  | block, S | met |
-| amp_gain | at least 60 dB | 65.44 |  |  | block, S | met |
+| restart, 0 / 50 uA | 2.2 to 2.8 V | 2.500 / 2.500 | 2.500 / 2.500 | 2.502 / 2.501 | rail, S+X | met |
+| restart_peak, 0 / 50 uA | at most 2.8 V | 2.658 / 2.532 | 2.671 / 2.524 | 2.642 / 2.534 | rail, S+X | met |
+| supply_return, 50 uA, dip to 1.0 / 1.8 V | 2.2 to 2.8 V | 2.501 / 2.501 | 2.500 / 2.500 | 2.501 / 2.501 | rail, S+X | met |
+| supply_return_peak, 50 uA, dip to 1.0 / 1.8 V | at most 2.8 V | 2.521 / 2.531 | 2.826 / 2.564 | 2.522 / 2.528 | rail, S+X | missed at ss_cold, 1.0 V (pending) |
+| cold_start, 0 / 50 uA, VDD 3.6 V | 2.2 to 2.8 V |  | 2.500 / 2.500 |  | rail, S+X | met |
+| light_ripple | at most 75 mV | 8.37 | 6.34 | 10.37 | rail, S+X | met |
+| oxide_stress, VDD 3.6 V | at most 5.5 V | 5.239 | 5.459 | 5.054 | rail, S+X | met |
+| stress_margin, VDD 3.6 V | at most 5.3 V | 5.239 | 5.459 | 5.054 | rail, S+X | missed at ss_cold (pending) |
+| stress_started, VDD 3.6 V | 2.2 to 2.8 V | 2.499 to 2.501 | 2.495 to 2.500 | 2.502 | rail, S+X | met |
+| stress_mim, VDD 3.6 V | at most 5 V | 3.659 | 3.650 | 3.670 | rail, S+X | met |
+| model_startup | at most 15 % | 9.99 |  |  | model and rail, S+X | met |
+| model_startup_corners | at most 15 % |  | 3.34 | 1.08 | model and rail, S+X | met |
+| model_reference | 1 | 1 | 1 | 1 | rail, S+X | met |
+| amp_polarity | 1 | 1 |  |  | block, S | met |
+| amp_gain | at least 60 dB | 65.45 |  |  | block, S | met |
+| amp_offset_sigma, sigma of 10 samples | at most 3 mV | 2.070 |  |  | block, S | met |
+| amp_low_trip | -250 to -100 mV | -166.8 | -143.6 | -183.2 | block, S | met |
 | driver_low_amplitude | at least 90 % |  | 98.48 |  | block, S | met |
 | driver_low_amplitude_edge | at most 5 ns |  | 1.838 |  | block, S | met |
-| prereg_headroom | 0.8 to 1.3 V | 0.9145 | 0.9905 | 0.8432 | block, S | met |
+| prereg_headroom | 0.8 to 1.3 V | 0.9167 | 0.9923 | 0.8455 | block, S | met |
 | prereg_gate, VDD 3.6 V | at most 5.5 V | 5.251 | 5.453 | 5.071 | block, S | met |
-| holdon_release | 1 to 2 V | 1.452 | 1.644 | 1.241 | block, S | met |
-| arm_window | 0.8 to 3 us | 1.488 | 1.880 | 1.174 | block, S | met |
-| holdon_restore | at most 300 ns | 86.11 | 66.12 | 109.2 | block, S | met |
+| holdon_release | 1 to 2 V | 1.448 | 1.641 | 1.238 | block, S | met |
+| arm_window | 0.8 to 3 us | 1.489 | 1.880 | 1.174 | block, S | met |
+| holdon_restore | at most 300 ns | 85.9 | 65.5 | 108.8 | block, S | met |
 | holdon_steady | -0.1 to 0.1 V | 0 | 0 | -2e-06 | block, S | met |
-| arm_steady | -0.1 to 0.1 V | 7.1e-08 | 6.4e-08 | 7.8e-08 | block, S | met |
+| arm_steady | -0.1 to 0.1 V | 5.3e-09 | 5.1e-09 | 3.0e-09 | block, S | met |
 | phase_c1_gap | at least 0.5 ns | 1.136 | 1.510 | 1.063 | block, S | met |
 | phase_c2_gap | at least 0.5 ns | 1.552 | 1.835 | 1.487 | block, S | met |
-| limit_trip | 33 to 100 mV | 66.08 | 56.41 | 74.09 | block, S | met |
-| limit_delay | at most 30 ns | 16.94 | 17.77 | 16.61 | block, S | met |
-| limit_trip_sigma, sigma of 10 samples | at most 10 mV | 3.402 |  |  | block, S | met |
-| limit_idle | at most 0.01 uA | 0.00086 | 0.00082 | 0.0016 | block, S | met |
-| amp_offset_sigma, sigma of 10 samples | at most 3 mV | 2.070 |  |  | block, S | met |
-| restart, 50 uA | 2.2 to 2.8 V | 2.500 | 2.500 | 2.501 | rail, S+X | met |
-| cold_start, 0 uA VDD 3.6 V | 2.2 to 2.8 V |  | 2.500 |  | rail, S+X | met |
-| cold_start, 50 uA VDD 3.6 V | 2.2 to 2.8 V |  | 2.500 |  | rail, S+X | met |
-| light_ripple | at most 75 mV | 10.15 | 8.838 | 10.26 | rail, S+X | met |
-| stress_started, VDD 3.6 V | 2.2 to 2.8 V | 2.500 / 2.499 | 2.488 / 2.480 | 2.502 / 2.501 | rail, S+X | met |
-| stress_mim, VDD 3.6 V | at most 5 V | 4.228 | 3.700 | 4.886 | rail, S+X | met |
-| model_startup | at most 15 % | 6.11 | | | model and rail, S+X | met |
+| ceiling_level | 1.7 to 1.95 V | 1.801 | 1.868 | 1.756 | block, S | met |
+| ceiling_hold | at most 2.05 V | 1.917 | 1.984 | 1.887 | block, S | met |
+| ceiling_sink | at least 25 uA | 42.6 | 25.8 | 49.0 | block, S | met |
+| ceiling_idle | at most 0.01 uA | 1.4e-06 | 1.0e-06 | 2.2e-05 | block, S | met |
+| supply_ok_delay | at most 20 ns | 1.52 | 1.98 | 1.42 | block, S | met |
+| supply_ok_hold_off | at least 100 ns | 153.4 |  | 230.5 | block, S | met |
 
-regulation_mismatch gives the mean minus and plus three sigma of 10 fixed-seed mismatch samples; stress_started gives the two enables of the stress bench. Both ripple rows are the peak to peak of VOUT, clock ripple included: ripple from 14.0 to 15.0 us after enable at 50 uA (start-up bench), light_ripple over the 0.5 us before the load step, at 5 uA (load-step bench). Transient figures are from ngspice with the kit's models, tolerances of 0.1 nA, 10 uV and 0.1 fC, the KLU solver and steps of at most 2 ns between clock edges.
+regulation_mismatch gives the mean minus and plus three sigma of 10 fixed-seed mismatch samples. Both ripple rows are the peak to peak of VOUT, clock ripple included: ripple from 14.0 to 15.0 us after enable at 50 uA (start-up bench), light_ripple over the 0.5 us before the load step, at 5 uA (load-step bench). Peaks are the largest instantaneous VOUT - VDD, clock ripple included. Transient figures are from ngspice with the kit's models, tolerances of 0.1 nA, 10 uV and 0.1 fC, the KLU solver and steps of at most 2 ns between clock edges.
 
-CI time of that run: 1514 s wall on 8 cores, 181.7 CPU-minutes (180.7 user, 1.0 system), of which the 18 start-up transients of 15.2 us (6 corner runs, 2 cold starts, 10 mismatch samples) take the largest share. This is above the aim of about 120 CPU-minutes; on 2 cores the same run would take about 95 minutes (an estimate from the CPU time, not a run). `doc/notes.rst` records what was tried.
+CI time of that run: 1560 s wall on 8 cores, 158.6 CPU-minutes (157.5 user, 1.1 system). On 2 cores the same run would take about 80 minutes (an estimate from the CPU time, not a run).
 
 ## Model
 
-`model/rail.sv` is a real-number SystemVerilog model of the rail with its ports (`vdd`, `vss`, `refn` and `vout` real, `en` and `clk` logic, the load current `iload` real). It integrates Ctot dVOUT/dt = max(0, VDD + 2 a Vclk - VD - VOUT)/Rout - Iload - Isense with a fixed step of 1 ns, holds the amplitude Vclk at its full value during the hold-on, and follows the arming window, the limiter and the regulation loop as `doc/datasheet.rst` describes. The bench `model` (`benches/model.tcl`) takes every parameter from block runs at the same corner, runs the model in Icarus and one transistor start-up at 50 uA, and prints `startup_error_pct`. `model/rail_tb.sv` is the model's own self-checking testbench (`make model-test`, also run by `tests/model.test` with three broken copies of the model that must fail). `make duty` runs the model bench at each corner and the model through a duty-cycled enable of 1 ms.
+`model/rail.sv` is a real-number SystemVerilog model of the rail with its ports (`vdd`, `vss`, `refn` and `vout` real, `en` and `clk` logic, the load current `iload` real). It integrates Ctot dVOUT/dt = S - Iload - Isense with S = max(0, min((VDD + 2 a Vclk - VD - VOUT)/Rout, CHARGE_GAIN (Vclk - VCLK_ON))) and a fixed step of 1 ns. The amplitude Vclk moves through the Miller branch: the hold-on's ramp while the amplifier lacks supply, the loop's integral with a slew limit after that, and the ceiling's share while armed, as `doc/datasheet.rst` describes. The bench `model` (`benches/model.tcl`, decks in `benches/model/`) takes every parameter from block runs at the same corner, runs the model in Icarus and one transistor start-up at 50 uA, and prints `startup_error_pct` and whether the transistors entered the window. `model/rail_tb.sv` is the model's own self-checking testbench (`make model-test`, also run by `tests/model.test` with three broken copies of the model that must fail). `make duty` runs the model bench at each corner and the model through a duty-cycled enable of 1 ms.
 
 ## Drawn core
 
