@@ -12,15 +12,20 @@ all: netlist
 
 netlist: $(NETLISTS) $(DECKS)
 
-# the drawn pump core, redrawn every time since it takes a second, with the netlists
-# that its sign-off compares and simulates
+# drawn blocks, one Magic script each, redrawn every time since each takes seconds, with the
+# netlists that their sign-off compares and simulates
+LAYOUTS := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout: netlist
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pump_core.tcl < /dev/null > build/layout/pump_core.log 2>&1 || { cat build/layout/pump_core.log; exit 1; }
-	@test -s build/layout/pump_core.gds
+	@for block in $(LAYOUTS); do \
+	  $(MAGIC) layout/$$block.tcl < /dev/null > build/layout/$$block.log 2>&1 || { cat build/layout/$$block.log; exit 1; }; \
+	  test -s build/layout/$$block.gds || { echo "layout/$$block.tcl wrote no build/layout/$$block.gds"; exit 1; }; \
+	done
 
 layout-png: layout
-	$(PYTHON_EXE) layout/pump_core_png.py
+	$(PYTHON_EXE) layout/png.py $(LAYOUTS)
 
 # datasheet curves in doc/, from their own sign-off runs in build/plots
 plots: netlist layout

@@ -42,7 +42,7 @@ spiceprefix=X
 T {first stage, small load on phase_gen} 30 -265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -180 0 0 {name=M3
 L=0.5
-W=4.5
+W=3.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -56,7 +56,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 20 0 0 {name=M4
 L=0.5
-W=1.5
+W=1.1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -69,6 +69,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 T {strong pull-up turns the PMOS off fast} 330 -265 0 0 0.2 0.2 {}
+T {scaled with the output PMOS} 330 -245 0 0 0.2 0.2 {}
 T {pull-down chain} 1300 -350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 -180 0 1 {name=M7
 L=0.5
@@ -99,6 +100,9 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 T {fast rise for the low-overdrive pull-down} 1310 -265 0 0 0.2 0.2 {}
+T {M8 in the isolated p-well: the gate swings from GNDCP,} 1160 110 0 0 0.2 0.2 {}
+T {not VSS, which halves its charge} 1160 128 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 90 0 1 {name=l2 sig_type=std_logic lab=GNDCP}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1620 -180 0 1 {name=M5
 L=0.5
 W=1.68
@@ -131,7 +135,7 @@ T {first stage, small load on phase_gen} 1610 -265 0 0 0.2 0.2 {}
 T {split output stage} 700 -350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 -180 0 0 {name=M9
 L=0.5
-W=56
+W=40
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -145,7 +149,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 820 20 0 1 {name=M10
 L=0.5
-W=80
+W=64
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -157,8 +161,8 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-T {about 140 Ohm at ss_cold, small against the 1 kOhm pump switch} 820 -265 0 0 0.2 0.2 {}
-T {about 130 Ohm with 1.25 V of gate drive at ss_cold} 855 -55 0 0 0.2 0.2 {}
+T {4.4 ns rise into the pump capacitor at ss_cold, 5 ns allowed} 820 -265 0 0 0.2 0.2 {}
+T {4.2 ns fall with 1.25 V of gate drive at ss_cold} 855 -55 0 0 0.2 0.2 {}
 T {wire load} 380 95 0 0 0.3 0.3 {}
 C {devices/capa.sym} 550 100 0 0 {name=C1 m=1 value=5f}
 C {devices/capa.sym} 620 100 0 0 {name=C3 m=1 value=20f}
@@ -214,7 +218,7 @@ N 1340 20 1360 20 {lab=}
 N 1300 -150 1300 -80 {lab=}
 N 1300 -80 1300 -10 {lab=}
 N 1300 -300 1300 -210 {lab=}
-N 1300 50 1300 240 {lab=}
+N 1300 50 1300 90 {lab=}
 N 1600 -210 1600 -180 {lab=}
 N 1600 20 1600 50 {lab=}
 N 1640 -180 1660 -180 {lab=}
