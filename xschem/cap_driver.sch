@@ -163,29 +163,18 @@ spiceprefix=X
 }
 T {4.4 ns rise into the pump capacitor at ss_cold, 5 ns allowed} 820 -265 0 0 0.2 0.2 {}
 T {4.2 ns fall with 1.25 V of gate drive at ss_cold} 855 -55 0 0 0.2 0.2 {}
-T {wire load} 380 95 0 0 0.3 0.3 {}
-C {devices/capa.sym} 550 100 0 0 {name=C1 m=1 value=5f}
-C {devices/capa.sym} 620 100 0 0 {name=C3 m=1 value=20f}
-T {OUT includes the route to the pump capacitor} 640 150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 100 0 0 {name=C2 m=1 value=5f}
 T {isolated p-well of the pull-down} 1860 -350 0 0 0.3 0.3 {}
 T {The kit model gives this junction about 2e11 S of series conductance, and its round-off} 2270 -80 0 0 0.2 0.2 {}
 T {puts about 100 uA of false current on GNDCP. It adds at most 70 fF across the GNDCP decoupling.} 2270 -65 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1900 0 0 0 {name=D2
-model=model__parasitic__diode_ps2dn
-area=396
-perim=80
-spiceprefix=X
-}
-T {deep n-well 22 x 18 um} 1920 -80 0 0 0.2 0.2 {}
+T {its deep n-well against the substrate is in driver_wells, beside the drivers} 1860 -325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 2250 0 0 0 {name=D1
 model=model__parasitic__diode_pw2dn
-area=192
-perim=56
+area=136
+perim=47
 spiceprefix=X
 spice_ignore=true
 }
-T {p-well 16 x 12 um, kept out of the netlist} 2270 -105 0 0 0.2 0.2 {}
+T {p-well 11.9 x 11.4 um, kept out of the netlist} 2270 -105 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2290 80 0 1 {name=l1 sig_type=std_logic lab=GNDCP}
 N 20 -210 20 -180 {lab=}
 N 20 20 20 50 {lab=}
@@ -245,15 +234,6 @@ N 1120 -80 1120 20 {lab=}
 N 1120 -80 1300 -80 {lab=}
 N 800 -80 880 -80 {lab=}
 N 800 50 800 100 {lab=}
-N 550 -80 550 70 {lab=}
-N 620 -80 800 -80 {lab=}
-N 620 -80 620 70 {lab=}
-N 1000 20 1000 70 {lab=}
-N 550 130 550 240 {lab=}
-N 620 130 620 240 {lab=}
-N 1000 130 1000 240 {lab=}
-N 1900 -300 1900 -30 {lab=}
-N 1900 30 1900 240 {lab=}
 N 2250 -300 2250 -30 {lab=}
 N 2250 30 2250 80 {lab=}
 N 2250 80 2290 80 {lab=}
@@ -271,4 +251,3 @@ N 550 240 620 240 {lab=}
 N 620 240 1000 240 {lab=}
 N 1000 240 1300 240 {lab=}
 N 1300 240 1600 240 {lab=}
-N 1600 240 1900 240 {lab=}
