@@ -26,8 +26,6 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 T {sense switch, open with EN low} 120 -115 0 0 0.2 0.2 {}
 T {W=2: 3 kOhm, 0.6% of Rsense} 120 -95 0 0 0.2 0.2 {}
-C {capa.sym} 420 60 0 0 {name=CX m=1 value=30f footprint=1206 device="wire load"}
-T {X wiring and amplifier inputs} 490 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -20 80 0 0 {name=MDUM L=0.5 W=4 nf=2 model=pfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -50,7 +48,6 @@ N -140 -80 -40 -80 {lab=}
 N 0 -50 0 0 {lab=}
 N 0 0 420 0 {lab=}
 N 420 0 520 0 {lab=}
-N 420 0 420 30 {lab=}
 N 0 0 0 50 {lab=}
 N 0 50 0 80 {lab=}
 N 0 110 0 160 {lab=}
@@ -58,7 +55,5 @@ N 0 220 0 260 {lab=}
 N 0 320 0 370 {lab=}
 N 0 370 100 370 {lab=}
 N -200 440 -100 440 {lab=}
-N -100 440 420 440 {lab=}
 N -100 80 -40 80 {lab=}
 N -100 80 -100 440 {lab=}
-N 420 90 420 440 {lab=}
