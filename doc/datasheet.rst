@@ -25,9 +25,9 @@ Block diagram
    VDD ─┬──────────────┬──────────────────────────┬───────────────┐
         │              │                          │               │
    CLK ─┤ phase_gen ───┤ cap_driver x4 ─ P1A P2A ─ pump_core ─────┴── VOUT ── tank_cap ── VDD
-   EN ──┤ supply_ok    │                 P1B P2B   (drawn, Magic) │
-        │ (ENI)        │                 N1A N1B ─ pump_wells     ├── sense_pair: Rsense VOUT-X,
-        │            GNDCP                                        │   Rref X-REFN
+   EN ──┤ supply_ok    │ (drawn)         P1B P2B   (drawn)        │
+        │ (ENI)        │ driver_wells    N1A N1B ─ pump_wells     ├── sense_pair (drawn):
+        │            GNDCP                                        │   Rsense VOUT-X, Rref X-REFN
         │              │                                          ├── prereg ── VAMP
         │        pass_stage ◄── GATE ◄─┬── error_amp ◄── X ───────┤
         │        (pass NMOS, Miller    │   (LOWB: VOUT well low)
@@ -77,53 +77,63 @@ ss_cold (2.7 V, -40 C, high R and C) and ff_hot (3.6 V, 85 C, low R and C). The
 typical value is the one at tt. A row marked VDD 3.6 V or 85 C runs every corner
 at that supply or temperature. The source column says what was simulated:
 
-- S+X: the whole rail, leaf cells from their schematics with junction areas and
-  estimated wire loads, the pump core drawn and extracted;
+- S+X: the whole rail with the pump core, phase_gen, the four drivers and the
+  sense divider drawn and extracted, and the other leaf cells from their
+  schematics with junction areas and estimated wire loads;
 - S: a block bench on schematics;
-- X: the drawn and extracted pump core alone;
+- X: a block bench on drawn and extracted blocks alone (the core, or phase_gen
+  with its drivers);
 - M: the real-number model.
 
-The figures of S+X, S and X come from run C, ``.ci/run`` on a clean clone of
-commit c9ffbc2 (2026-12-23), file ``build/signoff/rail/spec/values.csv``, and
-for the core from ``build/signoff/core/spec/values.csv`` of the same run.
+The figures of S+X, S and X come from run D, ``.ci/run`` on a clean clone of
+commit RUN_D_COMMIT (2026-12-24), files ``build/signoff/*/spec/values.csv``.
 
-======================================  ======  ======  ======  =======  ======  ======
-Parameter                               Min     Typ     Max     Limit    Unit    Source
-======================================  ======  ======  ======  =======  ======  ======
-VOUT - VDD, 0 uA, 15 us after enable    2.500   2.500   2.502   2.2-2.8  V       S+X
-VOUT - VDD, 50 uA, 15 us after enable   2.500   2.501   2.501   2.2-2.8  V       S+X
-VOUT - VDD, 0 uA, mismatch (3 sigma)    2.480           2.527   2.2-2.8  V       S+X
-Enable to 2.2-2.8 V, 50 uA              1.264   1.432   2.105   10       us      S+X
-Peak VOUT - VDD at start-up, 0/50 uA    2.503   2.518   2.525   2.8      V       S+X
-Peak at start-up, VDD 3.6 V             2.502   2.523   2.526   2.8      V       S+X
-Peak after a restart, 0/50 uA           2.524   2.658   2.671   2.8      V       S+X
-Peak after VDD returns from 1.0/1.8 V   2.521   2.531   2.826   2.8      V       S+X
-Ripple, 50 uA                           20.2    23.8    27.1    75       mV pp   S+X
-Ripple, 5 uA                            6.34    8.37    10.4    75       mV pp   S+X
-Load step 5 to 50 uA, settling to 30 mV 0.935   1.104   1.184   3        us      S+X
-Load step 50 to 5 uA, settling to 30 mV 0.952   0.978   1.078   3        us      S+X
-Band crossings during a load step       0       0       0       1                S+X
-Overshoot, 2 % reference step, 0 uA     5.93    5.93    7.01    20       %       S+X
-Overshoot, 2 % reference step, 50 uA    5.93    7.26    10.3    20       %       S+X
-Supply current, 50 uA                           359.6           600      uA      S+X
-Supply current, 0 uA                            208.2           250      uA      S+X
-Zero-load current / full-amplitude core 0.112   0.112   0.130   0.5              S+X
-Disabled supply current, 85 C           0.0052  0.0102  0.0176  1        uA      S+X
-VOUT - VDD after a VDD ramp with EN on  2.500   2.500   2.502   2.2-2.8  V       S+X
-VOUT - VDD after a restart, 0/50 uA     2.500   2.500   2.502   2.2-2.8  V       S+X
-Largest gate oxide voltage, VDD 3.6 V   5.054   5.239   5.459   5.5      V       S+X
-Largest MIM voltage, VDD 3.6 V          3.650   3.659   3.670   5.0      V       S+X
-Amplifier gain                                  65.4            60 min   dB      S
-Amplifier offset (sigma)                        2.07            3        mV      S
-Ceiling at the amplifier's 4 uA         1.756   1.801   1.868   1.7-1.95 V       S
-Ceiling at 15 uA                        1.887   1.917   1.984   2.05     V       S
-LOWB trip, X below VDD                  143.6   166.8   183.2   100-250  mV      S
-Core output current, VOUT = VDD + 2.8 V 352.1   530.8   576.1   50 min   uA      X
-======================================  ======  ======  ======  =======  ======  ======
+=======================================  ======  ======  ======  =========  ======  ======
+Parameter                                Min     Typ     Max     Limit      Unit    Source
+=======================================  ======  ======  ======  =========  ======  ======
+VOUT - VDD, 0 uA, 15 us after enable     2.500   2.500   2.501   2.2-2.8    V       S+X
+VOUT - VDD, 50 uA, 15 us after enable    2.500   2.500   2.501   2.2-2.8    V       S+X
+VOUT - VDD, 0 uA, mismatch (3 sigma)     2.478           2.518   2.2-2.8    V       S+X
+Enable to 2.2-2.8 V, 50 uA               1.280   1.466   2.139   10         us      S+X
+Peak VOUT - VDD at start-up, 0/50 uA     2.502   2.518   2.524   2.8        V       S+X
+Peak at start-up, VDD 3.6 V              2.502   2.523   2.528   2.8        V       S+X
+Peak after a restart, 0/50 uA            2.527   2.642   2.656   2.8        V       S+X
+Peak after VDD returns from 1.0/1.8 V    2.521   2.530   2.817   2.8        V       S+X
+Ripple, 50 uA                            19.3    22.1    25.4    75         mV pp   S+X
+Ripple, 5 uA                             6.29    7.75    9.79    75         mV pp   S+X
+Load step 5 to 50 uA, settling to 30 mV  0.932   1.101   1.180   3          us      S+X
+Load step 50 to 5 uA, settling to 30 mV  0.941   0.993   1.108   3          us      S+X
+Band crossings during a load step        0       0       0       1                  S+X
+Overshoot, 2 % reference step, 0 uA      4.99    4.99    6.64    20         %       S+X
+Overshoot, 2 % reference step, 50 uA     5.66    6.83    9.56    20         %       S+X
+Supply current, 50 uA                            345.0           600        uA      S+X
+Supply current, 0 uA                             191.7           250        uA      S+X
+Zero-load current / full-amplitude core  0.104   0.104   0.124   0.5                S+X
+Disabled supply current, 85 C            0.0062  0.0113  0.0181  1          uA      S+X
+VOUT - VDD after a VDD ramp with EN on   2.500   2.500   2.501   2.2-2.8    V       S+X
+VOUT - VDD after a restart, 0/50 uA      2.500   2.500   2.501   2.2-2.8    V       S+X
+Largest gate oxide voltage, VDD 3.6 V    5.052   5.238   5.457   5.5        V       S+X
+Largest MIM voltage, VDD 3.6 V           3.650   3.659   3.670   5.0        V       S+X
+Amplifier gain                                   65.4            60 min     dB      S
+Amplifier offset (sigma)                         2.07            3          mV      S
+Driver swing, 1.25 V amplitude           97.3    98.2    98.8    90 min     %       X
+Driver edge, 1.25 V amplitude                    4.93            5          ns      X
+C1 phase gap                             1.79    1.91    2.53    0.5 min    ns      X
+Divider set point, mismatch (3 sigma)    2.492           2.505   2.45-2.55  V       X
+Ceiling at the amplifier's 4 uA          1.756   1.801   1.868   1.7-1.95   V       S
+Ceiling at 15 uA                         1.887   1.917   1.984   2.05       V       S
+LOWB trip, X below VDD                   143.6   166.8   183.2   100-250    mV      S
+Core output current, VOUT = VDD + 2.8 V  349.8   528.4   574.2   50 min     uA      X
+=======================================  ======  ======  ======  =========  ======  ======
 
-The peak after VDD's return at ss_cold from 1.0 V, 2.826 V, exceeds its limit
-and the largest gate oxide voltage at ss_cold, 5.459 V, exceeds the own limit of
-5.3 V (it meets the specification's 5.5 V); both stand in ``signoff/pending``.
+The peak after VDD's return at ss_cold from 1.0 V, 2.817 V, exceeds its limit,
+the largest gate oxide voltage at ss_cold, 5.457 V, exceeds the own limit of
+5.3 V (it meets the specification's 5.5 V), and the zero-load current, 191.7 uA,
+exceeds the own goal of 160 uA; all three stand in ``signoff/pending``. The
+driver edge at ss_cold is within its 5 ns by 0.07 ns. The driver, the phase gap
+and the divider rows are read from their own configurations (``signoff/cap_driver.toml``,
+``signoff/phase_gen.toml``, ``signoff/sense_pair.toml``), the divider's at every
+corner, and the driver edge from the rail's.
 
 The ripple is the peak to peak of VOUT over 1 us, from 14.0 to 15.0 us after
 enable at 50 uA, and over the 0.5 us before the load step at 5 uA. It is read
@@ -217,46 +227,47 @@ rail with EN low (V_OFF), with its clock stopped (Isense, the ratio) and with VO
 held by a source along a fixed sequence (the hold-on's ramp and release, the two
 ceilings, the deficit level, the arming window, KI and SLEW).
 
-Run C is ``.ci/run`` on a clean clone of commit c9ffbc2 (2026-12-23), whose
-model bench made these parameters (S+X block runs, model in Icarus 13):
+Run D (``.ci/run`` on a clean clone of commit RUN_D_COMMIT, 2026-12-24) made these
+parameters in its model bench (S+X block runs, model in Icarus 13):
 
 ==============  ============  ============  ============  ========================================
 Parameter       tt            ss_cold       ff_hot        Meaning
 ==============  ============  ============  ============  ========================================
-ROUT            5.67 kOhm     4.98 kOhm     6.30 kOhm     pump output resistance
-COUPLING        0.984         0.988         0.984         a, open-circuit fit over 1.7 to 2.5 V
-VD              0.519 V       0.633 V       0.419 V       switch drop, same fit
-CTOT            32.3 pF       31.0 pF       33.3 pF       capacitance charged at the current limit
-CHARGE_GAIN     349 uA/V      333 uA/V      314 uA/V      current limit per volt of amplitude
-VCLK_ON         1.087 V       1.139 V       0.945 V       amplitude at which charge starts to pass
-ISENSE          20.8 uA       16.8 uA       24.3 uA       drawn from VOUT by the rail itself
-T_HOLD          -241 ns       -10 ns        -410 ns       start of the hold-on's ramp (negative: a
+ROUT            5.68 kOhm     5.09 kOhm     6.27 kOhm     pump output resistance
+COUPLING        0.990         0.994         0.989         a, open-circuit fit over 1.7 to 2.5 V
+VD              0.567 V       0.666 V       0.471 V       switch drop, same fit
+CTOT            32.2 pF       30.5 pF       33.1 pF       capacitance charged at the current limit
+CHARGE_GAIN     342 uA/V      318 uA/V      313 uA/V      current limit per volt of amplitude
+VCLK_ON         1.086 V       1.120 V       0.958 V       amplitude at which charge starts to pass
+ISENSE          20.7 uA       16.7 uA       24.2 uA       drawn from VOUT by the rail itself
+T_HOLD          -242 ns       -14 ns        -415 ns       start of the hold-on's ramp (negative: a
                                                           step at enable)
-SLOPE_HOLD      2.79 V/us     1.59 V/us     2.48 V/us     the hold-on's ramp of the amplitude
-VCLK_HELD       1.849 V       1.750 V       1.868 V       ceiling against the hold-on
-V_RELEASE       1.513 V       1.698 V       1.319 V       VOUT - VDD at the hold-on release
-V_RETURN        1.032 V       1.235 V       0.828 V       VOUT - VDD at which it takes hold again
-VCLK_CEILING    1.705 V       1.778 V       1.654 V       ceiling against the amplifier
+SLOPE_HOLD      2.77 V/us     1.57 V/us     2.45 V/us     the hold-on's ramp of the amplitude
+VCLK_HELD       1.837 V       1.748 V       1.865 V       ceiling against the hold-on
+V_RELEASE       1.514 V       1.700 V       1.318 V       VOUT - VDD at the hold-on release
+V_RETURN        1.033 V       1.238 V       0.828 V       VOUT - VDD at which it takes hold again
+VCLK_CEILING    1.705 V       1.779 V       1.653 V       ceiling against the amplifier
 CEILING_WIDTH   70.1 mV       58.6 mV       82.6 mV       amplitude per e-fold of the ceiling's share
-V_DEFICIT       2.084 V       2.154 V       2.028 V       VOUT - VDD below which LOWB falls
+V_DEFICIT       2.084 V       2.154 V       2.029 V       VOUT - VDD below which LOWB falls
 T_ARM           1.473 us      1.866 us      1.159 us      ARM after the hold-on and deficit end
 TZ              523 ns        685 ns        402 ns        Rz times the Miller capacitance
-KI              1.77 /us      1.82 /us      1.81 /us      amplitude rate per volt of VOUT error
-SLEW            0.618 V/us    0.479 V/us    0.745 V/us    the amplifier's full current over Cc
+KI              1.76 /us      1.80 /us      1.80 /us      amplitude rate per volt of VOUT error
+SLEW            0.619 V/us    0.480 V/us    0.744 V/us    the amplifier's full current over Cc
 V_OFF           -0.316 V      -0.497 V      -0.224 V      VOUT - VDD with EN low, no load
-IDD_GAIN        2.94          2.92          2.98          supply current per ampere of output
-IDD_PER_VOLT    100.5 uA/V    90.1 uA/V     102.9 uA/V    supply current per volt of amplitude
+IDD_GAIN        2.96          2.97          2.98          supply current per ampere of output
+IDD_PER_VOLT    90.1 uA/V     80.1 uA/V     92.1 uA/V     supply current per volt of amplitude
 ==============  ============  ============  ============  ========================================
 
-The fitted a stays below 1 by only about 1.5 % at every corner; over the
+The fitted a stays below 1 by only 0.6 to 1.1 % at every corner; over the
 narrower range of 1.6 to 2.0 V of amplitude every fit tried gave a slope near
 2.0 to 2.05, so a circuit change that moves it can make the bench reject its own
 fit.
 
 The model's start-up time at 50 uA is measured as for the transistors (enable to
-the period-averaged VOUT - VDD inside 2.2 to 2.8 V for good). In run C the model enters the window 1.575, 2.034 and 1.278 us after enable
-against 1.432, 2.105 and 1.264 us on the transistors (tt, ss_cold, ff_hot), an
-error of 10.0, 3.3 and 1.1 % (limit 15 %).
+the period-averaged VOUT - VDD inside 2.2 to 2.8 V for good). In run D the model
+enters the window 1.617, 2.056 and 1.367 us after enable against 1.466, 2.139
+and 1.280 us on the transistors (tt, ss_cold, ff_hot), an error of 10.3, 3.9 and
+6.8 % (limit 15 %).
 The bench also prints whether the transistors entered the window in its run
 (row model_reference); where they do not, the error it prints is only a lower
 bound. A planted fault of the top level that feeds the C1 driver of chain B with
@@ -274,28 +285,49 @@ Duty-cycled operation (model)
 ``make duty`` runs the model bench at each corner and then the model through two
 frames of 500 us. Each frame holds a receive slot of 150 us at 5 uA and a
 transmit slot of 150 us at 50 uA, with the rail disabled for 150 us and 50 us
-after them. The results are from the model, with the parameters of run C
+after them. The results are from the model, with the parameters of the model
+bench run by ``make duty`` on the tree of run D
 (``tclsh model/duty.tcl`` on each corner's parameters file).
 
 =========================================  ========  ========  ========
 Figure (model)                             tt        ss_cold   ff_hot
 =========================================  ========  ========  ========
-Average supply current over 1 ms (uA)      186.6     169.5     195.4
-Lowest VOUT - VDD, 10 us into a slot (V)   2.4999    2.4997    2.4999
-Highest VOUT - VDD in a slot (V)           2.5000    2.5000    2.4999
+Average supply current over 1 ms (uA)      177.6     160.9     185.7
+Lowest VOUT - VDD, 10 us into a slot (V)   2.4999    2.4997    2.5000
+Highest VOUT - VDD in a slot (V)           2.5000    2.4999    2.5000
 =========================================  ========  ========  ========
 
 Layout
 ------
 
-The pump core (both chains, their capacitors, switches and bulk switches) is
-drawn by ``layout/pump_core.tcl`` in Magic, with chain B mirrored from chain A
-about the centre line. It measures 146.42 x 166.21 um (24,336 um2). It is clean
-under Magic's and the kit's KLayout DRC rules as run by signoff (density and
-antenna rules were not run), and matches its schematic under Netgen (16 devices,
-9 ports, run C). The rest of the rail is not drawn.
+Four blocks are drawn in Magic, each by its own script with the kit's device
+generators and explicit wiring. Each is clean under Magic's and the kit's
+KLayout DRC rules and matches its schematic under Netgen, as run by signoff in
+run D (density and antenna rules were not run).
+
+==========  ==================  ==========  ==========================================
+Block       Size                Area        Matching
+==========  ==================  ==========  ==========================================
+pump_core   146.42 x 166.21 um  24,336 um2  chain B mirrored from chain A
+phase_gen   119.37 x 27.50 um   3,283 um2   half B mirrored from half A, the front end
+                                            on the centre line
+cap_driver  25.50 x 25.70 um    655 um2     one cell placed four times in one
+                                            orientation
+sense_pair  38.40 x 147.40 um   5,660 um2   six units interleaved about one centroid,
+                                            a dummy unit at each end, the switch and its
+                                            dummy side by side
+==========  ==================  ==========  ==========================================
+
+Every row of the rail is judged with these four blocks extracted; the other
+cells are schematics with estimated wire loads.
 
 .. image:: pump_core_layout.png
+
+.. image:: phase_gen_layout.png
+
+.. image:: cap_driver_layout.png
+
+.. image:: sense_pair_layout.png
 
 Views
 -----
@@ -307,7 +339,8 @@ xschem symbol              ``xschem/rail.sym`` (netlists as the subcircuit
                            ``rail``; ``benches/disabled.sch`` places it)
 SPICE                      ``spice/rail.spice`` and the leaf cells in
                            ``xschem/``
-Magic layout script        ``layout/pump_core.tcl``
+Magic layout scripts       ``layout/pump_core.tcl``, ``layout/phase_gen.tcl``,
+                           ``layout/cap_driver.tcl``, ``layout/sense_pair.tcl``
 Real-number model          ``model/rail.sv``
 =========================  ===================================================
 
@@ -315,8 +348,11 @@ Open items
 ----------
 
 ``signoff/pending`` lists what is not met. The largest gate oxide voltage at
-ss_cold, VDD = 3.6 V, is 5.459 V in steady regulation, on the gate of prereg's
+ss_cold, VDD = 3.6 V, is 5.457 V in steady regulation, on the gate of prereg's
 natives against their substrate body, above the own limit of 5.3 V and inside
 the specification's 5.5 V. The peak after VDD returns from 1.0 V at ss_cold,
-50 uA, is 2.826 V against 2.8 V. Only the pump core is drawn; the drawn phase
-generator, capacitor driver and sense divider are not built yet.
+50 uA, is 2.817 V against 2.8 V. The zero-load current is 191.7 uA at tt against
+the own goal of 160 uA; the drivers are as small as their edge allows, and most
+of the rest is the pump's charge for the rail's own 20.7 uA from VOUT. The
+error amplifier, pre-regulator, hold-on, pass stage, ceiling, supply monitor and
+tank capacitor are not drawn yet.

@@ -639,9 +639,11 @@ about the start-up and restart, the model and two budgets.
      - The rail draws 22.4 uA from VOUT at tt against a budget of 15 uA; each
        microampere from VOUT costs about 2.8 uA from VDD.
      - efficiency margin
-     - Left open for the step on the clock path's current. Removing ov_limit
-       takes nothing off it, since the limiter drew no current once disarmed.
-     - idle_current
+     - Still open: the rail draws 20.7 uA from VOUT (run D). The clock path
+       was cut instead (drivers sized to their edge, pull-down gate swung
+       from GNDCP), which took the zero-load current from 208.2 to 191.7 uA,
+       short of the 160 uA goal.
+     - idle_current, idle_goal (pending)
    * - R28
      - Bias and detector resistors total about 20,000 um of 0.35 um
        res_high_po (10,000 um in ov_limit), more area than the pump core once

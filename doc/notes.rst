@@ -590,3 +590,121 @@ Start-up bench on a rail that never starts
   settles", so signoff saw no value and counted no catch. The bench now gives
   a rail that is still outside the window at the end the whole window of
   15 us, a lower bound that fails startup_time and startup_goal.
+
+Clock path current and drawn blocks
+-----------------------------------
+
+Zero-load current of the clock path
+  The rail drew 208.2 uA at zero load at tt. Scratch runs of phase_gen and
+  the four drivers with GNDCP held 1.4 V below VDD and VOUT held at
+  VDD + 2.5 V (schematic, extracted core, tt) split it as follows, before
+  and after the drivers were resized:
+
+  ==================================  ========  ========
+  Current at tt                       Before    After
+  ==================================  ========  ========
+  phase_gen from VDD                  29.6 uA   29.7 uA
+  drivers from VDD                    115.7 uA  74.8 uA
+  of which drivers VDD to VSS         73.2 uA   26.6 uA
+  of which into GNDCP                 40.6 uA   47.9 uA
+  ==================================  ========  ========
+
+  The VDD-to-VSS part was the gate charge of the output stages (PMOS
+  W = 56 um, NMOS W = 80 um) and their pre-stages, swung over the whole VDD
+  four times per period. In the whole rail (scratch idle deck, tt) the
+  drivers drew 158.1 uA, phase_gen 29.5 uA and the core's first switches
+  20.7 uA, and the rail drew 20.8 uA from VOUT itself (5.0 uA in the
+  divider, 11.5 uA in the amplifier through prereg, 2.9 uA in prereg and
+  1.4 uA in hold_on).
+
+  The edge row bounds the output stage. At ss_cold with 1.25 V of amplitude
+  the driver output falls short of 90 % of the swing within 5 ns as soon as
+  its resistance is no longer small against the pump switch, so halving both
+  output devices (PMOS 28 um, NMOS 40 um, pre-stages halved) gave a 9.7 ns
+  edge and NMOS 48 um gave 7.3 ns. Attempts on idle_goal, each in the
+  scratch idle deck with the driver bench at ss_cold:
+
+  ===========================================================  ========  =======
+  Driver                                                       Idle, tt  Edge
+  ===========================================================  ========  =======
+  as before (PMOS 56 um, NMOS 80 um, pull-down gate from VSS)  208.2 uA  1.96 ns
+  1: pull-down inverter M8 on GNDCP in the isolated p-well     190.9 uA  1.88 ns
+  2: as 1, PMOS 40 um, its pre-stage scaled (M3 3.2, M4 1.1)   182.6 uA  4.34 ns
+  3: as 2, NMOS 64 um                                          177.8 uA  4.38 ns
+  ===========================================================  ========  =======
+
+  Attempt 3 is the drawn driver. M8 on its own source halves the charge of
+  the NMOS gate, which now swings over the amplitude, and leaves its
+  overdrive as it was. M8 with its source on GNDCP but its body on VSS lost
+  so much drive to the body effect that both output devices conducted
+  together, and the drivers drew 257 uA more in the split deck; it shares
+  M10's p-well instead.
+  idle_goal stays open: 178.6 uA with the blocks on their schematics
+  (sign-off run of the rail) and 191.7 uA with phase_gen, the drivers and the
+  divider drawn and extracted (run D), whose wiring adds about 13 uA. Of the drivers' remaining current about 100 uA is the pump's
+  own charge for the 20.8 uA drawn from VOUT, against 41.6 uA for ideal
+  plates, so the rest would come from R27 and the plates' parasitics, not
+  from the drivers.
+
+Phase generator layout
+  With one gate pad the kit's generator moves the diffusion 0.18 um (PMOS)
+  or 0.155 um (NMOS) off the origin, which gave 1810 Magic errors on the
+  first draw. The script applies the offsets where it places each gate.
+  The 2.5 um and 0.84 um PMOS pairs of the PD gates could not share a strip
+  between subcells, so they sit on two diffusions joined in metal 1. The
+  metal 2 to metal 4 stack of the feedback crossing broke the metal 3
+  minimum area and got 0.5 um pads, as in the core.
+
+Phase gaps after extraction
+  The extracted generator gives C1 gaps of 1.91, 2.53 and 1.79 ns (tt,
+  ss_cold, ff_hot, signoff/phase_gen.toml) against 1.36, 1.73 and 1.29 ns on
+  the schematic. The taps a1, a2, a5 and a6 run 20 to 35 um to the output
+  gates and carry 8 to 17 fF, where the schematic had 5 fF on a6 and b6
+  alone.
+
+Driver layout
+  M10's and M8's guard rings overlapped, and their high-voltage n+ implants
+  were 0.66 um apart (hvntm.2 asks 0.7); the rings are now 0.6 um apart. M8
+  reached into the deep n-well's ring (nwell.5a) and M7's n-well sat 0.07 um
+  off it (nwell.2a, nwell.7); both were moved. A 0.02 um gap between the
+  pull-up columns broke nwell.8 and hvi.5 and was filled. The net3 riser
+  started above M5's drain and left an LVS open.
+
+Driver edge with resistance extracted
+  The extracted driver's rise at ss_cold is 4.85 ns with resistance
+  extracted, 0.47 ns slower than the schematic. Shorting each net's
+  resistance in copies of the run put 0.57 ns on OUT and 0.48 ns on VDD,
+  about 90 % of it in the p+ diffusion contacts of M9's strips, which wider
+  metal cannot reduce. A C-only extraction gave 4.20 ns because it drops
+  that resistance and the schematic's nrd and nrs, so the driver is
+  extracted with resistance in every configuration.
+
+Well diode of the drivers
+  Magic extracts no deep n-well diode, so the driver's ps2dn junction moved
+  to driver_wells (four diodes of 219 um2 and 59 um, the drawn deep n-well
+  with its n-well ring), which the rail places beside the drivers, as
+  pump_wells does for the core.
+
+Cells of a bench without layout
+  A configuration of kind analog counts a row as met on the schematic alone
+  while its bench holds a listed cell with no layout. phase_gen.toml and
+  cap_driver.toml therefore list both drawn cells, so each block's row is
+  judged with the generator and the drivers extracted. sense_pair's bench
+  includes the amplifier's netlist itself, as the core's bench includes its
+  drivers.
+
+Sense divider layout
+  A 384 um unit drawn straight would make a column of 390 um beside a core
+  of 166 um. Each unit is three 128 um segments in series; Magic extracts a
+  segment at the generator's length and netgen merges three into the
+  schematic's unit. The locked row draws its mismatch samples at tt only, so
+  an own row, sense_set_point_corners, holds the same figure at ss_cold and
+  ff_hot.
+
+Planted fault on a drawn block
+  The fault that bypasses EN gating patched phase_gen's schematic only. Once
+  the rail simulated the extracted generator, disabled_current no longer saw
+  it. The patch now makes the same change in the schematic and in the layout
+  script (the front end's enable track is split after the ENB inverter and
+  its other part tied to VDD), so the patched layout still matches its
+  patched schematic and the extraction carries the bug.

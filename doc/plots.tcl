@@ -13,7 +13,8 @@ set out build/plots
 set enable 0.2e-6
 set bin 10e-9
 set size_limit 100000
-set netlist "schematic with the extracted pump core"
+set netlist "schematics with the drawn blocks extracted"
+set drawn {pump_core phase_gen cap_driver sense_pair}
 
 # tools
 
@@ -28,9 +29,11 @@ require_tool signoff "the project's sign-off command must be on PATH"
 if {[catch {exec gnuplot -e "set terminal pngcairo" 2>@1} message]} {
     error "gnuplot has no pngcairo terminal (the Debian package gnuplot-nox has it): $message"
 }
-foreach path {build/layout/pump_core.gds build/netlist/pump_core.spice} {
-    if {![file isfile $path]} {
-        error "$path is missing: run make netlist layout first"
+foreach cell $drawn {
+    foreach path [list build/layout/$cell.gds build/netlist/$cell.spice] {
+        if {![file isfile $path]} {
+            error "$path is missing: run make netlist layout first"
+        }
     }
 }
 
@@ -102,8 +105,10 @@ proc run_folder {pattern} {
     set channel [open $cells r]
     set text [read $channel]
     close $channel
-    if {![string match "*\n* pump_core, extracted by Magic\n*" "\n$text"]} {
-        error "$cells does not hold the extracted pump core"
+    foreach cell $::drawn {
+        if {![string match "*\n* $cell, extracted by Magic\n*" "\n$text"]} {
+            error "$cells does not hold the extracted $cell"
+        }
     }
     return $folder
 }

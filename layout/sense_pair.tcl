@@ -1,20 +1,8 @@
 # sense divider of the boost rail, drawn by make layout from the project root
-#
-# A column for the right-hand side of pump_core, 38.4 x 147.4 um, with the core's y coordinates:
-# VOUT enters on the left edge at y = 135 and VDD at y = 145, the heights of the core's VOUT
-# and VDD tracks, so both run straight across; X, REFN and ENB leave on the right edge, toward
-# the amplifier and the other regulation blocks; VSS at the bottom edge.
-#
-# Each 125 kOhm unit (W = 1, L = 384) is three straight segments of 128 um in series, so the
-# column stands 147 um tall beside the core's 164 um rather than 390 um; three is the fewest
-# segments that fit, so the fewest heads and links. Magic reports a res_high_po segment at the
-# generator's l (its extraction adds back the 0.16 um of body that the heads' contact regions
-# take), so each segment is drawn at l = 128, extracted as L = 128, and netgen merges three
-# in series into the schematic's L = 384. All 24 segments stand side by side in one
-# orientation, units in the order D S R S S R S D (D a dummy unit tied to VSS), so Rsense
-# (S, 4 units) and Rref (R, 2 units) share a centroid. Every unit has the same three segments
-# and heads, so the extra head resistance of the split leaves the ratio as it is.
-# The sense switch MSW and its dummy MDUM stand side by side above the array, X between them.
+
+# Each 125 kOhm unit is three 128 um segments in series, so the column stays within the
+# core's height. Magic extracts a segment at the generator's l, and netgen merges three into
+# the schematic's L = 384.
 
 source layout/draw.tcl
 begin sense_pair
@@ -39,6 +27,7 @@ proc sx {i} {expr {$::ax + ($i - 11.5) * $::pitch}}
 proc head {i side} {expr {$::ay + $side * $::head_y}}
 place sense_pair_res $ax $ay
 
+# units in the order D S R S S R S D, so Rsense and Rref share a centroid.
 # segments: dummies 0-2 and 21-23, S1 3-5, R1 6-8, S2 9-11, S3 12-14, R2 15-17, S4 18-20.
 # Rsense: VOUT, 3 down, 4 up, 5 down, over to 9 up, 10 down, 11 up, 12 down, 13 up, 14 down,
 # over to 20 up, 19 down, 18 up, net4. Rref: net5, 8 down, 7 up, 6 down, over to 17 up,

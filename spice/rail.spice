@@ -15,6 +15,7 @@ xdrv2b VDD VSS GNDCP PU2B PD2B P2B cap_driver
 * pump
 xcore VDD VOUT VSS P1A P2A P1B P2B N1A N1B pump_core
 xwells VDD VSS N1A N1B pump_wells
+xdwells VDD VSS driver_wells
 xtank VOUT VDD tank_cap
 
 * regulation
