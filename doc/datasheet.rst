@@ -81,8 +81,8 @@ at that supply or temperature. The source column says what was simulated:
   sense divider drawn and extracted, and the other leaf cells from their
   schematics with junction areas and estimated wire loads;
 - S: a block bench on schematics;
-- X: a block bench on drawn and extracted blocks alone (the core, or phase_gen
-  with its drivers);
+- X: a block bench on drawn and extracted blocks (the core; phase_gen with its
+  drivers; the divider, whose load is the amplifier's schematic);
 - M: the real-number model.
 
 The figures of S+X, S and X come from run D, ``.ci/run`` on a clean clone of

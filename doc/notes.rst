@@ -708,3 +708,13 @@ Planted fault on a drawn block
   script (the front end's enable track is split after the ENB inverter and
   its other part tied to VDD), so the patched layout still matches its
   patched schematic and the extraction carries the bug.
+
+CI time with the drivers extracted with resistance
+  With every block drawn and the drivers extracted with resistance, ``.ci/run``
+  took 2278 s and 229 CPU-minutes on 8 cores (clean clone of 1b9b88e), which
+  on 2 cores would approach the 120 minute limit. The idle bench at tt took
+  235 s with the drivers' resistance and 155 s without it, for 191.71 against
+  191.58 uA. The rail now extracts cap_driver with capacitance only, and the
+  edge that the resistance slows is held by the own row driver_edge in
+  ``signoff/cap_driver.toml``, extracted with resistance (4.93 ns at ss_cold
+  against 5 ns).
