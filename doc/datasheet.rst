@@ -86,29 +86,29 @@ at that supply or temperature. The source column says what was simulated:
 - M: the real-number model.
 
 The figures of S+X, S and X come from run D, ``.ci/run`` on a clean clone of
-commit RUN_D_COMMIT (2026-12-24), files ``build/signoff/*/spec/values.csv``.
+commit 8e18760 (2026-12-24), files ``build/signoff/*/spec/values.csv``.
 
 =======================================  ======  ======  ======  =========  ======  ======
 Parameter                                Min     Typ     Max     Limit      Unit    Source
 =======================================  ======  ======  ======  =========  ======  ======
 VOUT - VDD, 0 uA, 15 us after enable     2.500   2.500   2.501   2.2-2.8    V       S+X
-VOUT - VDD, 50 uA, 15 us after enable    2.500   2.500   2.501   2.2-2.8    V       S+X
+VOUT - VDD, 50 uA, 15 us after enable    2.500   2.501   2.501   2.2-2.8    V       S+X
 VOUT - VDD, 0 uA, mismatch (3 sigma)     2.478           2.518   2.2-2.8    V       S+X
-Enable to 2.2-2.8 V, 50 uA               1.280   1.466   2.139   10         us      S+X
+Enable to 2.2-2.8 V, 50 uA               1.292   1.469   2.143   10         us      S+X
 Peak VOUT - VDD at start-up, 0/50 uA     2.502   2.518   2.524   2.8        V       S+X
 Peak at start-up, VDD 3.6 V              2.502   2.523   2.528   2.8        V       S+X
-Peak after a restart, 0/50 uA            2.527   2.642   2.656   2.8        V       S+X
-Peak after VDD returns from 1.0/1.8 V    2.521   2.530   2.817   2.8        V       S+X
-Ripple, 50 uA                            19.3    22.1    25.4    75         mV pp   S+X
-Ripple, 5 uA                             6.29    7.75    9.79    75         mV pp   S+X
-Load step 5 to 50 uA, settling to 30 mV  0.932   1.101   1.180   3          us      S+X
-Load step 50 to 5 uA, settling to 30 mV  0.941   0.993   1.108   3          us      S+X
+Peak after a restart, 0/50 uA            2.527   2.643   2.657   2.8        V       S+X
+Peak after VDD returns from 1.0/1.8 V    2.520   2.530   2.817   2.8        V       S+X
+Ripple, 50 uA                            19.5    22.6    26.0    75         mV pp   S+X
+Ripple, 5 uA                             6.32    7.92    9.93    75         mV pp   S+X
+Load step 5 to 50 uA, settling to 30 mV  0.930   1.094   1.176   3          us      S+X
+Load step 50 to 5 uA, settling to 30 mV  0.938   0.981   1.127   3          us      S+X
 Band crossings during a load step        0       0       0       1                  S+X
-Overshoot, 2 % reference step, 0 uA      4.99    4.99    6.64    20         %       S+X
-Overshoot, 2 % reference step, 50 uA     5.66    6.83    9.56    20         %       S+X
-Supply current, 50 uA                            345.0           600        uA      S+X
-Supply current, 0 uA                             191.7           250        uA      S+X
-Zero-load current / full-amplitude core  0.104   0.104   0.124   0.5                S+X
+Overshoot, 2 % reference step, 0 uA      5.20    5.20    7.07    20         %       S+X
+Overshoot, 2 % reference step, 50 uA     5.73    7.01    10.7    20         %       S+X
+Supply current, 50 uA                            344.0           600        uA      S+X
+Supply current, 0 uA                             191.6           250        uA      S+X
+Zero-load current / full-amplitude core  0.103   0.103   0.123   0.5                S+X
 Disabled supply current, 85 C            0.0062  0.0113  0.0181  1          uA      S+X
 VOUT - VDD after a VDD ramp with EN on   2.500   2.500   2.501   2.2-2.8    V       S+X
 VOUT - VDD after a restart, 0/50 uA      2.500   2.500   2.501   2.2-2.8    V       S+X
@@ -128,12 +128,13 @@ Core output current, VOUT = VDD + 2.8 V  349.8   528.4   574.2   50 min     uA  
 
 The peak after VDD's return at ss_cold from 1.0 V, 2.817 V, exceeds its limit,
 the largest gate oxide voltage at ss_cold, 5.457 V, exceeds the own limit of
-5.3 V (it meets the specification's 5.5 V), and the zero-load current, 191.7 uA,
+5.3 V (it meets the specification's 5.5 V), and the zero-load current, 191.6 uA,
 exceeds the own goal of 160 uA; all three stand in ``signoff/pending``. The
-driver edge at ss_cold is within its 5 ns by 0.07 ns. The driver, the phase gap
-and the divider rows are read from their own configurations (``signoff/cap_driver.toml``,
-``signoff/phase_gen.toml``, ``signoff/sense_pair.toml``), the divider's at every
-corner, and the driver edge from the rail's.
+driver edge at ss_cold, with the driver extracted with resistance, is within its
+5 ns by 0.07 ns. The driver, the phase gap and the divider rows are read from
+their own configurations (``signoff/cap_driver.toml``, ``signoff/phase_gen.toml``,
+``signoff/sense_pair.toml``), the divider's at every corner. The rail extracts
+the drivers with capacitance only.
 
 The ripple is the peak to peak of VOUT over 1 us, from 14.0 to 15.0 us after
 enable at 50 uA, and over the 0.5 us before the load step at 5 uA. It is read
@@ -179,6 +180,10 @@ After a re-enable with VOUT still charged at 0 uA, VOUT - VDD falls to about
 keeps its headroom and the amplitude grows only at the amplifier's slew (review
 runs, schematic with the extracted core). At 50 uA it re-enters within 0.4 to
 1.8 us.
+
+The curves below were made by ``make plots`` (``doc/plots.tcl``) on the tree of
+commit 1b9b88e, whose rail extracted the drivers with resistance; each names its
+run.
 
 .. image:: startup.png
 
@@ -227,47 +232,47 @@ rail with EN low (V_OFF), with its clock stopped (Isense, the ratio) and with VO
 held by a source along a fixed sequence (the hold-on's ramp and release, the two
 ceilings, the deficit level, the arming window, KI and SLEW).
 
-Run D (``.ci/run`` on a clean clone of commit RUN_D_COMMIT, 2026-12-24) made these
+Run D (``.ci/run`` on a clean clone of commit 8e18760, 2026-12-24) made these
 parameters in its model bench (S+X block runs, model in Icarus 13):
 
 ==============  ============  ============  ============  ========================================
 Parameter       tt            ss_cold       ff_hot        Meaning
 ==============  ============  ============  ============  ========================================
-ROUT            5.68 kOhm     5.09 kOhm     6.27 kOhm     pump output resistance
-COUPLING        0.990         0.994         0.989         a, open-circuit fit over 1.7 to 2.5 V
-VD              0.567 V       0.666 V       0.471 V       switch drop, same fit
-CTOT            32.2 pF       30.5 pF       33.1 pF       capacitance charged at the current limit
-CHARGE_GAIN     342 uA/V      318 uA/V      313 uA/V      current limit per volt of amplitude
-VCLK_ON         1.086 V       1.120 V       0.958 V       amplitude at which charge starts to pass
+ROUT            5.65 kOhm     5.05 kOhm     6.24 kOhm     pump output resistance
+COUPLING        0.993         0.994         0.990         a, open-circuit fit over 1.7 to 2.5 V
+VD              0.577 V       0.668 V       0.474 V       switch drop, same fit
+CTOT            32.3 pF       30.5 pF       33.1 pF       capacitance charged at the current limit
+CHARGE_GAIN     344 uA/V      320 uA/V      314 uA/V      current limit per volt of amplitude
+VCLK_ON         1.083 V       1.115 V       0.955 V       amplitude at which charge starts to pass
 ISENSE          20.7 uA       16.7 uA       24.2 uA       drawn from VOUT by the rail itself
-T_HOLD          -242 ns       -14 ns        -415 ns       start of the hold-on's ramp (negative: a
+T_HOLD          -242 ns       -13 ns        -415 ns       start of the hold-on's ramp (negative: a
                                                           step at enable)
 SLOPE_HOLD      2.77 V/us     1.57 V/us     2.45 V/us     the hold-on's ramp of the amplitude
-VCLK_HELD       1.837 V       1.748 V       1.865 V       ceiling against the hold-on
-V_RELEASE       1.514 V       1.700 V       1.318 V       VOUT - VDD at the hold-on release
+VCLK_HELD       1.837 V       1.747 V       1.864 V       ceiling against the hold-on
+V_RELEASE       1.513 V       1.700 V       1.319 V       VOUT - VDD at the hold-on release
 V_RETURN        1.033 V       1.238 V       0.828 V       VOUT - VDD at which it takes hold again
-VCLK_CEILING    1.705 V       1.779 V       1.653 V       ceiling against the amplifier
+VCLK_CEILING    1.705 V       1.779 V       1.652 V       ceiling against the amplifier
 CEILING_WIDTH   70.1 mV       58.6 mV       82.6 mV       amplitude per e-fold of the ceiling's share
 V_DEFICIT       2.084 V       2.154 V       2.029 V       VOUT - VDD below which LOWB falls
 T_ARM           1.473 us      1.866 us      1.159 us      ARM after the hold-on and deficit end
 TZ              523 ns        685 ns        402 ns        Rz times the Miller capacitance
 KI              1.76 /us      1.80 /us      1.80 /us      amplitude rate per volt of VOUT error
-SLEW            0.619 V/us    0.480 V/us    0.744 V/us    the amplifier's full current over Cc
+SLEW            0.617 V/us    0.479 V/us    0.744 V/us    the amplifier's full current over Cc
 V_OFF           -0.316 V      -0.497 V      -0.224 V      VOUT - VDD with EN low, no load
-IDD_GAIN        2.96          2.97          2.98          supply current per ampere of output
-IDD_PER_VOLT    90.1 uA/V     80.1 uA/V     92.1 uA/V     supply current per volt of amplitude
+IDD_GAIN        2.96          2.98          2.98          supply current per ampere of output
+IDD_PER_VOLT    90.0 uA/V     80.0 uA/V     91.9 uA/V     supply current per volt of amplitude
 ==============  ============  ============  ============  ========================================
 
-The fitted a stays below 1 by only 0.6 to 1.1 % at every corner; over the
+The fitted a stays below 1 by only 0.6 to 1.0 % at every corner; over the
 narrower range of 1.6 to 2.0 V of amplitude every fit tried gave a slope near
 2.0 to 2.05, so a circuit change that moves it can make the bench reject its own
 fit.
 
 The model's start-up time at 50 uA is measured as for the transistors (enable to
 the period-averaged VOUT - VDD inside 2.2 to 2.8 V for good). In run D the model
-enters the window 1.617, 2.056 and 1.367 us after enable against 1.466, 2.139
-and 1.280 us on the transistors (tt, ss_cold, ff_hot), an error of 10.3, 3.9 and
-6.8 % (limit 15 %).
+enters the window 1.623, 2.047 and 1.366 us after enable against 1.469, 2.143
+and 1.292 us on the transistors (tt, ss_cold, ff_hot), an error of 10.5, 4.5 and
+5.8 % (limit 15 %).
 The bench also prints whether the transistors entered the window in its run
 (row model_reference); where they do not, the error it prints is only a lower
 bound. A planted fault of the top level that feeds the C1 driver of chain B with
@@ -286,7 +291,8 @@ Duty-cycled operation (model)
 frames of 500 us. Each frame holds a receive slot of 150 us at 5 uA and a
 transmit slot of 150 us at 50 uA, with the rail disabled for 150 us and 50 us
 after them. The results are from the model, with the parameters of the model
-bench run by ``make duty`` on the tree of run D
+bench run by ``make duty`` on the tree of commit 1b9b88e, whose rail extracted
+the drivers with resistance
 (``tclsh model/duty.tcl`` on each corner's parameters file).
 
 =========================================  ========  ========  ========
@@ -318,8 +324,9 @@ sense_pair  38.40 x 147.40 um   5,660 um2   six units interleaved about one cent
                                             dummy side by side
 ==========  ==================  ==========  ==========================================
 
-Every row of the rail is judged with these four blocks extracted; the other
-cells are schematics with estimated wire loads.
+Every row of the rail is judged with these four blocks extracted (the drivers
+with capacitance only); the other cells are schematics with estimated wire
+loads.
 
 .. image:: pump_core_layout.png
 
@@ -351,7 +358,7 @@ Open items
 ss_cold, VDD = 3.6 V, is 5.457 V in steady regulation, on the gate of prereg's
 natives against their substrate body, above the own limit of 5.3 V and inside
 the specification's 5.5 V. The peak after VDD returns from 1.0 V at ss_cold,
-50 uA, is 2.817 V against 2.8 V. The zero-load current is 191.7 uA at tt against
+50 uA, is 2.817 V against 2.8 V. The zero-load current is 191.6 uA at tt against
 the own goal of 160 uA; the drivers are as small as their edge allows, and most
 of the rest is the pump's charge for the rail's own 20.7 uA from VOUT. The
 error amplifier, pre-regulator, hold-on, pass stage, ceiling, supply monitor and

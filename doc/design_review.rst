@@ -641,7 +641,7 @@ about the start-up and restart, the model and two budgets.
      - efficiency margin
      - Still open: the rail draws 20.7 uA from VOUT (run D). The clock path
        was cut instead (drivers sized to their edge, pull-down gate swung
-       from GNDCP), which took the zero-load current from 208.2 to 191.7 uA,
+       from GNDCP), which took the zero-load current from 208.2 to 191.6 uA,
        short of the 160 uA goal.
      - idle_current, idle_goal (pending)
    * - R28

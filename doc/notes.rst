@@ -640,8 +640,9 @@ Zero-load current of the clock path
   together, and the drivers drew 257 uA more in the split deck; it shares
   M10's p-well instead.
   idle_goal stays open: 178.6 uA with the blocks on their schematics
-  (sign-off run of the rail) and 191.7 uA with phase_gen, the drivers and the
-  divider drawn and extracted (run D), whose wiring adds about 13 uA. Of the drivers' remaining current about 100 uA is the pump's
+  (sign-off run of the rail) and 191.6 uA with phase_gen, the drivers and the
+  divider drawn and extracted (run D of the README), whose wiring adds about
+  13 uA. Of the drivers' remaining current about 100 uA is the pump's
   own charge for the 20.8 uA drawn from VOUT, against 41.6 uA for ideal
   plates, so the rest would come from R27 and the plates' parasitics, not
   from the drivers.
@@ -676,8 +677,8 @@ Driver edge with resistance extracted
   resistance in copies of the run put 0.57 ns on OUT and 0.48 ns on VDD,
   about 90 % of it in the p+ diffusion contacts of M9's strips, which wider
   metal cannot reduce. A C-only extraction gave 4.20 ns because it drops
-  that resistance and the schematic's nrd and nrs, so the driver is
-  extracted with resistance in every configuration.
+  that resistance and the schematic's nrd and nrs, so the block
+  configurations extract the driver with resistance.
 
 Well diode of the drivers
   Magic extracts no deep n-well diode, so the driver's ps2dn junction moved

@@ -41,50 +41,50 @@ Start-up and restart: the rail never runs at full amplitude while VOUT rises. Wi
 
 ## Results
 
-All figures below come from run D, one run of `.ci/run` (which runs `signoff run` on `signoff/rail.toml`, `signoff/core.toml`, `signoff/phase_gen.toml`, `signoff/cap_driver.toml` and `signoff/sense_pair.toml`) on a clean clone of commit RUN_D_COMMIT, on 2026-12-24, with an empty HOME; they were copied from that run's `build/signoff/*/spec/values.csv`. Corners: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, high R and C) and ff_hot (3.6 V, 85 C, low R and C); a row with VDD 3.6 V or 85 C runs every corner at that supply or temperature. The netlist column says what was simulated: "rail, S+X" is the whole rail with the pump core, phase_gen, the four cap_drivers and sense_pair drawn and extracted and the other leaf cells from their schematics with estimated wire loads; "block, X" is a block bench whose blocks are all drawn and extracted (phase_gen with its four drivers); "block, S" is a block bench on schematics alone; "model" is the real-number model against one rail start-up. Three own rows are unmet and stand in `signoff/pending`: stress_margin and supply_return_peak at ss_cold, and idle_goal.
+All figures below come from run D, one run of `.ci/run` (which runs `signoff run` on `signoff/rail.toml`, `signoff/core.toml`, `signoff/phase_gen.toml`, `signoff/cap_driver.toml` and `signoff/sense_pair.toml`) on a clean clone of commit 8e18760, on 2026-12-24, with an empty HOME; they were copied from that run's `build/signoff/*/spec/values.csv`. Corners: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, high R and C) and ff_hot (3.6 V, 85 C, low R and C); a row with VDD 3.6 V or 85 C runs every corner at that supply or temperature. The netlist column says what was simulated: "rail, S+X" is the whole rail with the pump core, phase_gen, the four cap_drivers and sense_pair drawn and extracted and the other leaf cells from their schematics with estimated wire loads; "block, X" is a block bench whose blocks are all drawn and extracted (phase_gen with its four drivers); "block, S" is a block bench on schematics alone; "model" is the real-number model against one rail start-up. Three own rows are unmet and stand in `signoff/pending`: stress_margin and supply_return_peak at ss_cold, and idle_goal.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_tt, 50 uA | 2.2 to 2.8 V | 2.500 |  |  | rail, S+X | met |
+| function_tt, 50 uA | 2.2 to 2.8 V | 2.501 |  |  | rail, S+X | met |
 | regulation, 0 uA | 2.2 to 2.8 V | 2.500 | 2.500 | 2.501 | rail, S+X | met |
-| regulation, 50 uA | 2.2 to 2.8 V | 2.500 | 2.500 | 2.501 | rail, S+X | met |
+| regulation, 50 uA | 2.2 to 2.8 V | 2.501 | 2.500 | 2.501 | rail, S+X | met |
 | regulation_mismatch, 0 uA, 3sigma of 10 samples | 2.2 to 2.8 V | 2.478 / 2.518 |  |  | rail, S+X | met |
-| startup_time, 50 uA | at most 10 us | 1.466 | 2.139 | 1.280 | rail, S+X | met |
-| startup_goal, 50 uA | at most 3 us | 1.466 | 2.139 | 1.280 | rail, S+X | met |
+| startup_time, 50 uA | at most 10 us | 1.469 | 2.143 | 1.292 | rail, S+X | met |
+| startup_goal, 50 uA | at most 3 us | 1.469 | 2.143 | 1.292 | rail, S+X | met |
 | startup_peak, 0 / 50 uA | at most 2.8 V | 2.505 / 2.518 | 2.502 / 2.517 | 2.513 / 2.524 | rail, S+X | met |
 | startup_peak_36, 0 / 50 uA, VDD 3.6 V | at most 2.8 V | 2.506 / 2.523 | 2.502 / 2.528 | 2.513 / 2.524 | rail, S+X | met |
-| ripple, 50 uA | at most 75 mV | 22.05 | 19.29 | 25.37 | rail, S+X | met |
-| load_current, 50 uA | at most 600 uA | 345.0 |  |  | rail, S+X | met |
-| step_settle_heavy | at most 3 us | 1.101 | 1.180 | 0.932 | rail, S+X | met |
-| step_settle_light | at most 3 us | 0.993 | 1.108 | 0.941 | rail, S+X | met |
+| ripple, 50 uA | at most 75 mV | 22.64 | 19.54 | 25.95 | rail, S+X | met |
+| load_current, 50 uA | at most 600 uA | 344.0 |  |  | rail, S+X | met |
+| step_settle_heavy | at most 3 us | 1.094 | 1.176 | 0.930 | rail, S+X | met |
+| step_settle_light | at most 3 us | 0.981 | 1.127 | 0.938 | rail, S+X | met |
 | step_crossings_heavy | at most 1 | 0 | 0 | 0 | rail, S+X | met |
 | step_crossings_light | at most 1 | 0 | 0 | 0 | rail, S+X | met |
-| idle_ratio | at most 0.5 | 0.1035 | 0.1235 | 0.1070 | rail, S+X | met |
-| idle_current | at most 250 uA | 191.7 |  |  | rail, S+X | met (stretch) |
-| idle_goal | at most 160 uA | 191.7 |  |  | rail, S+X | missed (pending) |
+| idle_ratio | at most 0.5 | 0.1032 | 0.1231 | 0.1069 | rail, S+X | met |
+| idle_current | at most 250 uA | 191.6 |  |  | rail, S+X | met (stretch) |
+| idle_goal | at most 160 uA | 191.6 |  |  | rail, S+X | missed (pending) |
 | disabled_current, 85 C | at most 1 uA | 0.0113 | 0.0062 | 0.0181 | rail, S+X | met |
-| stability, 0 uA | at most 20 % | 4.99 | 6.64 | 5.87 | rail, S+X | met |
-| stability, 50 uA | at most 20 % | 6.83 | 9.56 | 5.66 | rail, S+X | met |
+| stability, 0 uA | at most 20 % | 5.20 | 7.07 | 6.35 | rail, S+X | met |
+| stability, 50 uA | at most 20 % | 7.01 | 10.71 | 5.73 | rail, S+X | met |
 | powerup, 0 uA | 2.2 to 2.8 V | 2.500 | 2.500 | 2.501 | rail, S+X | met |
 | restart, 0 / 50 uA | 2.2 to 2.8 V | 2.500 / 2.500 | 2.500 / 2.500 | 2.501 / 2.501 | rail, S+X | met |
-| restart_peak, 0 / 50 uA | at most 2.8 V | 2.642 / 2.530 | 2.656 / 2.527 | 2.621 / 2.534 | rail, S+X | met |
-| supply_return, 50 uA, dip to 1.0 / 1.8 V | 2.2 to 2.8 V | 2.500 / 2.500 | 2.500 / 2.500 | 2.501 / 2.501 | rail, S+X | met |
-| supply_return_peak, 50 uA, dip to 1.0 / 1.8 V | at most 2.8 V | 2.521 / 2.530 | 2.817 / 2.525 | 2.522 / 2.527 | rail, S+X | missed at ss_cold, 1.0 V (pending) |
+| restart_peak, 0 / 50 uA | at most 2.8 V | 2.643 / 2.531 | 2.657 / 2.527 | 2.622 / 2.533 | rail, S+X | met |
+| supply_return, 50 uA, dip to 1.0 / 1.8 V | 2.2 to 2.8 V | 2.500 / 2.501 | 2.500 / 2.500 | 2.501 / 2.501 | rail, S+X | met |
+| supply_return_peak, 50 uA, dip to 1.0 / 1.8 V | at most 2.8 V | 2.520 / 2.530 | 2.817 / 2.526 | 2.522 / 2.527 | rail, S+X | missed at ss_cold, 1.0 V (pending) |
 | cold_start, 0 / 50 uA, VDD 3.6 V | 2.2 to 2.8 V |  | 2.500 / 2.500 |  | rail, S+X | met |
-| light_ripple | at most 75 mV | 7.75 | 6.29 | 9.79 | rail, S+X | met |
+| light_ripple | at most 75 mV | 7.92 | 6.32 | 9.93 | rail, S+X | met |
 | oxide_stress, VDD 3.6 V | at most 5.5 V | 5.238 | 5.457 | 5.052 | rail, S+X | met |
 | stress_margin, VDD 3.6 V | at most 5.3 V | 5.238 | 5.457 | 5.052 | rail, S+X | missed at ss_cold (pending) |
 | stress_started, VDD 3.6 V | 2.2 to 2.8 V | 2.499 to 2.501 | 2.498 to 2.500 | 2.501 to 2.502 | rail, S+X | met |
 | stress_mim, VDD 3.6 V | at most 5 V | 3.659 | 3.650 | 3.670 | rail, S+X | met |
-| model_startup | at most 15 % | 10.27 |  |  | model and rail, S+X | met |
-| model_startup_corners | at most 15 % |  | 3.90 | 6.77 | model and rail, S+X | met |
+| model_startup | at most 15 % | 10.52 |  |  | model and rail, S+X | met |
+| model_startup_corners | at most 15 % |  | 4.49 | 5.76 | model and rail, S+X | met |
 | model_reference | 1 | 1 | 1 | 1 | rail, S+X | met |
 | amp_polarity | 1 | 1 |  |  | block, S | met |
 | amp_gain | at least 60 dB | 65.45 |  |  | block, S | met |
 | amp_offset_sigma, sigma of 10 samples | at most 3 mV | 2.070 |  |  | block, S | met |
 | amp_low_trip | -250 to -100 mV | -166.8 | -143.6 | -183.2 | block, S | met |
-| driver_low_amplitude | at least 90 % |  | 97.30 |  | block, X | met |
-| driver_low_amplitude_edge | at most 5 ns |  | 4.928 |  | block, X | met |
+| driver_low_amplitude | at least 90 % |  | 97.62 |  | block, X | met |
+| driver_low_amplitude_edge | at most 5 ns |  | 4.168 |  | block, X | met |
 | prereg_headroom | 0.8 to 1.3 V | 0.9167 | 0.9923 | 0.8455 | block, S | met |
 | prereg_gate, VDD 3.6 V | at most 5.5 V | 5.251 | 5.453 | 5.071 | block, S | met |
 | holdon_release | 1 to 2 V | 1.448 | 1.641 | 1.238 | block, S | met |
@@ -92,8 +92,8 @@ All figures below come from run D, one run of `.ci/run` (which runs `signoff run
 | holdon_restore | at most 300 ns | 85.9 | 65.5 | 108.8 | block, S | met |
 | holdon_steady | -0.1 to 0.1 V | 0 | 0 | -2e-06 | block, S | met |
 | arm_steady | -0.1 to 0.1 V | 5.3e-09 | 5.1e-09 | 3.0e-09 | block, S | met |
-| phase_c1_gap | at least 0.5 ns | 1.914 | 2.526 | 1.788 | block, X | met |
-| phase_c2_gap | at least 0.5 ns | 1.971 | 2.400 | 1.867 | block, X | met |
+| phase_c1_gap | at least 0.5 ns | 1.981 | 2.596 | 1.849 | block, X | met |
+| phase_c2_gap | at least 0.5 ns | 1.900 | 2.323 | 1.802 | block, X | met |
 | ceiling_level | 1.7 to 1.95 V | 1.801 | 1.868 | 1.756 | block, S | met |
 | ceiling_hold | at most 2.05 V | 1.917 | 1.984 | 1.887 | block, S | met |
 | ceiling_sink | at least 25 uA | 42.6 | 25.8 | 49.0 | block, S | met |
@@ -101,9 +101,9 @@ All figures below come from run D, one run of `.ci/run` (which runs `signoff run
 | supply_ok_delay | at most 20 ns | 1.52 | 1.98 | 1.42 | block, S | met |
 | supply_ok_hold_off | at least 100 ns | 153.4 |  | 230.5 | block, S | met |
 
-regulation_mismatch gives the mean minus and plus three sigma of 10 fixed-seed mismatch samples. Both ripple rows are the peak to peak of VOUT, clock ripple included: ripple from 14.0 to 15.0 us after enable at 50 uA (start-up bench), light_ripple over the 0.5 us before the load step, at 5 uA (load-step bench). Peaks are the largest instantaneous VOUT - VDD, clock ripple included. Transient figures are from ngspice with the kit's models, tolerances of 0.1 nA, 10 uV and 0.1 fC, the KLU solver and steps of at most 2 ns between clock edges. driver_low_amplitude_edge is met by 0.07 ns: the output stage was sized down to that edge to cut the zero-load current, and the extracted driver's diffusion contacts add about 0.5 ns to its rise (`doc/notes.rst`).
+regulation_mismatch gives the mean minus and plus three sigma of 10 fixed-seed mismatch samples. Both ripple rows are the peak to peak of VOUT, clock ripple included: ripple from 14.0 to 15.0 us after enable at 50 uA (start-up bench), light_ripple over the 0.5 us before the load step, at 5 uA (load-step bench). Peaks are the largest instantaneous VOUT - VDD, clock ripple included. Transient figures are from ngspice with the kit's models, tolerances of 0.1 nA, 10 uV and 0.1 fC, the KLU solver and steps of at most 2 ns between clock edges. driver_low_amplitude_edge reads the driver extracted with capacitance only; with resistance (row driver_edge of `signoff/cap_driver.toml`) the edge is 4.928 ns, 0.07 ns inside the limit, because the output stage was sized down to that edge to cut the zero-load current and the diffusion contacts of its PMOS add about 0.5 ns to the rise (`doc/notes.rst`).
 
-CI time of that run: RUN_D_TIME.
+CI time of that run: 1742 s wall on 8 cores, 165.6 CPU-minutes (164.7 user, 0.9 system). On 2 cores the same run would take about 85 minutes (an estimate from the CPU time, not a run). An earlier run that extracted the drivers with resistance in the rail took 2278 s and 229 CPU-minutes (`doc/notes.rst`).
 
 Planted faults, each a patch in `tests/faults/` that signoff applies to a copy of the project, and what caught it in run D:
 
@@ -129,7 +129,7 @@ Four blocks are drawn in Magic, each by its own script in `layout/` with the kit
 | cap_driver | 25.50 x 25.70 um | 655 um2 | one cell, placed four times in one orientation under the plates it drives; M8 and M10 in one isolated p-well on GNDCP inside a deep n-well on VDD; VDD, GNDCP and VSS straps across the whole cell |
 | sense_pair | 38.40 x 147.40 um | 5,660 um2 | the six units side by side in one orientation as D S R S S R S D (S of Rsense, R of Rref, D a dummy on VSS), so both strings share a centroid; each unit three 128 um segments in series; the sense switch and its dummy PMOS side by side |
 
-Areas and the DRC and LVS results are those of run D. In `signoff/rail.toml` the extraction of each drawn block replaces its schematic in every bench, so every rail row is judged with the core, phase_gen, the four drivers and the divider extracted (the drivers with wiring resistance); error_amp, prereg, hold_on, pass_stage, ceiling, supply_ok, tank_cap and the two well cells (pump_wells, driver_wells, which carry the deep n-well junctions that Magic does not extract) are schematics. Each drawn block is also signed off on its own:
+Areas and the DRC and LVS results are those of run D. In `signoff/rail.toml` the extraction of each drawn block replaces its schematic in every bench, so every rail row is judged with the core, phase_gen, the four drivers and the divider extracted (the drivers with capacitance only, because their resistance made the rail's benches 1.5 times slower for 0.1 uA of zero-load current; their edge is held with resistance by the own row driver_edge); error_amp, prereg, hold_on, pass_stage, ceiling, supply_ok, tank_cap and the two well cells (pump_wells, driver_wells, which carry the deep n-well junctions that Magic does not extract) are schematics. Each drawn block is also signed off on its own:
 
 | Configuration | Checks and row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -141,6 +141,7 @@ Areas and the DRC and LVS results are those of run D. In `signoff/rail.toml` the
 | | phase_gap: C1 gap at the outputs of the four extracted drivers, 1.5 V amplitude | at least 0.5 ns | 1.914 | 2.526 | 1.788 | met |
 | `signoff/cap_driver.toml` | DRC and LVS of cap_driver and phase_gen | match | as above | | | met |
 | | driver_swing: share of a 1.25 V amplitude reached, 8 pF load | at least 90 % | 98.23 | 97.30 | 98.82 | met |
+| | driver_edge (own row): slower 10 to 90 % edge at a 1.25 V amplitude, driver extracted with resistance | at most 5 ns | | 4.928 | | met |
 | `signoff/sense_pair.toml` | DRC and LVS | match | 8 devices and 6 ports match | | | met |
 | | sense_set_point: VOUT - VDD at X = VDD, mean -/+ 3 sigma of 10 mismatch samples | 2.45 to 2.55 V | 2.4917 / 2.5051 | 2.4916 / 2.5050 | 2.4917 / 2.5051 | met |
 
