@@ -1,7 +1,8 @@
-* startup: enable at 0.2 us, VOUT - VDD 15 us after enable
+* startup: enable at 0.2 us, VOUT - VDD 15 us after enable; the load draws ipre while EN is low
 
 .include ../spice/rail.spice
 .param iload=50u
+.param ipre=0
 
 vdd vdd 0 {vdd}
 vrefn refn 0 {vdd-1.25}
@@ -12,10 +13,14 @@ ren en_src en 1k
 
 xrail vdd 0 en clk refn vout rail
 cload vout 0 20p
-iload vout 0 PWL(0 0 0.2u 0 0.3u {iload})
+
+* load current, falling to zero as VOUT reaches VSS
+vload load 0 PWL(0 {ipre} 0.2u {ipre} 0.3u {iload})
+bload vout 0 i = v(load) * (1 - exp(-v(vout) / 0.25))
 
 * steps of at most 2 ns between clock edges; the edges set their own, shorter steps
 .tran 0.5n 15.2u 0 2n
+.save v(vout) v(vdd) i(vdd)
 .control
 set wr_singlescale
 set wr_vecnames
