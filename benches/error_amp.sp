@@ -20,7 +20,7 @@ vinn innbase 0 {vdd}
 vdelta innsrc innbase 0
 rinn innsrc inn 167k
 
-xamp vamp 0 inp inn gate en lowb error_amp
+xamp vamp 0 inp inn amp en lowb error_amp
 
 * second stage as in regulation: hold-on off, ceiling disarmed.
 * The pump's input is 1 kOhm, its incremental input resistance at a fixed output,
@@ -29,7 +29,7 @@ vhigh holdb 0 {vdd}
 vlow arm 0 0
 varmb armb 0 {vdd}
 vrefn vdd refn 1.25
-xpass vdd 0 gndcp gate en enb holdb pass_stage
+xpass vdd 0 gndcp amp gate en enb holdb pass_stage
 xceil vdd 0 gndcp refn gate arm armb ceiling
 vpump pumpsrc 0 {vdd-1.5}
 rpump pumpsrc gndcp 1k

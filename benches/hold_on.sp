@@ -31,10 +31,10 @@ xhold voutcell vamp vddcell 0 en lowb holdb arm armb hold_on
 * loads as in the rail, X at VDD through the divider
 rinp vdd inp 1k
 rinn vdd inn 167k
-xamp vamp 0 inp inn gate en lowb error_amp
+xamp vamp 0 inp inn amp en lowb error_amp
 rgndcp vdd gndcp 10k
 vrefn vdd refn 1.25
-xpass vdd 0 gndcp gate en enb holdb pass_stage
+xpass vdd 0 gndcp amp gate en enb holdb pass_stage
 xceil vdd 0 gndcp refn gate arm armb ceiling
 
 .control

@@ -249,12 +249,13 @@ require {$slew > 0} "the amplitude did not rise with VOUT held in deficit"
 # the ceiling with the amplifier driving the gate, 0.1 V below the set point while ARM is
 # still high, as at the end of a start-up
 set vclk_ceiling [measure::mean_between {*}$amplitude 4.4e-6 4.9e-6]
+set ceiling_drive [expr {min($ki * ($vset - 2.4), $slew)}]
 
 # the model's start-up
 set parameters [dict create VDD $env(SIGNOFF_VDD) ROUT $rout COUPLING $coupling VD $vd CTOT $ctot \
     CHARGE_GAIN $charge_gain VCLK_ON $vclk_on ISENSE $isense RATIO $ratio \
     T_HOLD $t_hold SLOPE_HOLD $slope_hold VCLK_HELD $vclk_held V_RELEASE $v_release V_RETURN $v_return VCLK_CEILING $vclk_ceiling \
-    CEILING_WIDTH $ceiling_width V_DEFICIT $v_deficit T_ARM $t_arm TZ $tz KI $ki SLEW $slew V_OFF $v_off IDD_GAIN $current_gain IDD_PER_VOLT $charge_current]
+    CEILING_WIDTH $ceiling_width CEILING_DRIVE $ceiling_drive V_DEFICIT $v_deficit T_ARM $t_arm TZ $tz KI $ki SLEW $slew V_OFF $v_off IDD_GAIN $current_gain IDD_PER_VOLT $charge_current]
 set record [open [file join $dir parameters.txt] w]
 dict for {name value} $parameters {
     puts $record "$name $value"
@@ -292,6 +293,7 @@ measure::report v_release_v $v_release
 measure::report v_return_v $v_return
 measure::report vclk_ceiling_v $vclk_ceiling
 measure::report ceiling_width_mv [expr {$ceiling_width * 1e3}]
+measure::report ceiling_drive_v_per_us [expr {$ceiling_drive * 1e-6}]
 measure::report v_deficit_v $v_deficit
 measure::report t_arm_us [expr {$t_arm * 1e6}]
 measure::report tz_ns [expr {$tz * 1e9}]

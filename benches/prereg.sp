@@ -27,11 +27,11 @@ xpre voutcell vddcell 0 en vampcell prereg
 * amplifier as in the rail, X at VDD through the divider
 rinp vdd inp 1k
 rinn vdd inn 167k
-xamp vamp 0 inp inn gate en lowb error_amp
+xamp vamp 0 inp inn amp en lowb error_amp
 
 * pass stage in regulation: hold-on off
 rgndcp vdd gndcp 10k
-xpass vdd 0 gndcp gate en low high pass_stage
+xpass vdd 0 gndcp amp gate en low high pass_stage
 
 * detector on VOUT and VAMP
 xhold vout vamp vdd 0 en lowb holdb arm armb hold_on

@@ -11,8 +11,10 @@
 //
 // where r is the current into GATE over the Miller capacitance: the hold-on's while the
 // amplifier lacks supply, the amplifier's (KI times the error of VOUT - VDD, at most SLEW)
-// after that, less the ceiling's sink while ARM is high, which takes all of it at
-// VCLK_HELD or VCLK_CEILING.
+// after that, less the ceiling's sink while ARM is high. The sink is a current set by the
+// amplitude alone, an e-fold per CEILING_WIDTH: it equals the hold-on's drive at VCLK_HELD,
+// and CEILING_DRIVE, the amplifier's drive with VOUT 0.1 V short of its set point, at
+// VCLK_CEILING.
 
 `timescale 1ns / 1ps
 
@@ -32,7 +34,8 @@ module rail #(
     parameter real V_RETURN = 1.032,         // VOUT - VDD below which it takes hold again (V)
     parameter real VCLK_HELD = 1.849,        // ceiling while the hold-on drives the gate (V)
     parameter real VCLK_CEILING = 1.705,     // ceiling while the amplifier drives it (V)
-    parameter real CEILING_WIDTH = 0.0701,   // amplitude per e-fold of the ceiling's share of the drive (V)
+    parameter real CEILING_WIDTH = 0.0701,   // amplitude per e-fold of the ceiling's sink (V)
+    parameter real CEILING_DRIVE = 0.177e6,  // the amplifier's drive at which the sink is measured at VCLK_CEILING (V/s)
     parameter real V_DEFICIT = 2.084,        // VOUT - VDD below which the amplifier reports a deficit (V)
     parameter real T_ARM = 1.47e-6,          // ARM stays high this long after the hold-on and the deficit end (s)
     parameter real TZ = 0.523e-6,            // Rz times the Miller capacitance (s)
@@ -74,11 +77,12 @@ module rail #(
         return value < low ? low : (value > high ? high : value);
     endfunction
 
-    // the ceiling's sink over the Miller capacitance (V/s): all of the drive at its level,
-    // an e-fold share more or less for each CEILING_WIDTH above or below it
+    // the ceiling's sink over the Miller capacitance (V/s), the drive at which its level was
+    // measured at that level, an e-fold more or less for each CEILING_WIDTH above or below it
     function automatic real sink(input real amplitude, input real drive);
         if (!armed || drive <= 0.0) return 0.0;
-        return drive * $exp(clip((amplitude - level) / CEILING_WIDTH, -200.0, 200.0));
+        return (holding ? SLOPE_HOLD : CEILING_DRIVE)
+            * $exp(clip((amplitude - level) / CEILING_WIDTH, -200.0, 200.0));
     endfunction
 
     // Vclk = Vc + TZ (drive - sink(Vclk)), solved by bisection, since the sink is far

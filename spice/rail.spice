@@ -22,8 +22,8 @@ xtank VOUT VDD tank_cap
 xsense VOUT X REFN VDD VSS ENB sense_pair
 xprereg VOUT VDD VSS ENI VAMP prereg
 xhold VOUT VAMP VDD VSS ENI LOWB HOLDB ARM ARMB hold_on
-xamp VAMP VSS VDD X GATE ENI LOWB error_amp
-xpass VDD VSS GNDCP GATE ENI ENB HOLDB pass_stage
+xamp VAMP VSS VDD X AMP ENI LOWB error_amp
+xpass VDD VSS GNDCP AMP GATE ENI ENB HOLDB pass_stage
 xceil VDD VSS GNDCP REFN GATE ARM ARMB ceiling
 
 * wiring between blocks, estimated from the floor plan
@@ -32,6 +32,7 @@ cw_p2a P2A VSS 30f
 cw_p1b P1B VSS 30f
 cw_p2b P2B VSS 30f
 cw_gndcp GNDCP VSS 100f
+cw_amp AMP VSS 10f
 cw_gate GATE VSS 20f
 cw_x X VSS 20f
 cw_vamp VAMP VSS 20f

@@ -74,3 +74,14 @@ N 1180 -400 1180 -280 {lab=}
 N 1180 -250 1180 -280 {lab=}
 N 1180 -220 1180 -30 {lab=}
 N 1060 -250 1140 -250 {lab=}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -340 100 0 0 {name=MISO L=0.5 W=2 nf=1 model=nfet_g5v0d10v5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+T {open while HOLDB is low: the amplifier's PMOS wells sit on VAMP and would clamp the gate a diode above it} -700 155 0 0 0.2 0.2 {}
+C {ipin.sym} -440 40 0 0 {name=p9 lab=AMP}
+C {lab_pin.sym} -360 100 0 0 {name=l10 sig_type=std_logic lab=HOLDB}
+C {lab_pin.sym} -320 100 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -320 130 0 1 {name=l12 sig_type=std_logic lab=GATE}
+N -440 40 -320 40 {lab=}
+N -320 40 -320 70 {lab=}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 140 {}
-L 4 80 140 -80 140 {}
-L 4 -80 140 -80 -20 {}
+L 4 80 -20 80 160 {}
+L 4 80 160 -80 160 {}
+L 4 -80 160 -80 -20 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 T {VDD} -75 -5 0 0 0.2 0.2 {}
@@ -21,16 +21,19 @@ L 4 -100 40 -80 40 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=GNDCP dir=inout}
 T {GNDCP} -75 35 0 0 0.2 0.2 {}
 L 4 -100 60 -80 60 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=GATE dir=in}
-T {GATE} -75 55 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=AMP dir=in}
+T {AMP} -75 55 0 0 0.2 0.2 {}
 L 4 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=EN dir=in}
-T {EN} -75 75 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=GATE dir=in}
+T {GATE} -75 75 0 0 0.2 0.2 {}
 L 4 -100 100 -80 100 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=ENB dir=in}
-T {ENB} -75 95 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=EN dir=in}
+T {EN} -75 95 0 0 0.2 0.2 {}
 L 4 -100 120 -80 120 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=HOLDB dir=in}
-T {HOLDB} -75 115 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=ENB dir=in}
+T {ENB} -75 115 0 0 0.2 0.2 {}
+L 4 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=HOLDB dir=in}
+T {HOLDB} -75 135 0 0 0.2 0.2 {}
 T {@symname} 0 -45 0 0 0.3 0.3 {hcenter=true}
-T {@name} 0 145 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 165 0 0 0.2 0.2 {hcenter=true}
