@@ -23,14 +23,14 @@ C {sky130_fd_pr/res_high_po.sym} 480 -350 0 0 {name=RA4 W=1 L=50 model=res_high_
 C {lab_pin.sym} 460 -350 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 640 -350 0 0 {name=RA5 W=1 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 620 -350 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 -350 0 0 {name=RB1 W=1 L=48 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -350 0 0 {name=RB1 W=1 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 780 -350 0 0 {name=l9 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 960 -350 0 0 {name=RB2 W=1 L=48 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 960 -350 0 0 {name=RB2 W=1 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 940 -350 0 0 {name=l10 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1120 -350 0 0 {name=RB3 W=1 L=48 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1120 -350 0 0 {name=RB3 W=1 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 -350 0 0 {name=l11 sig_type=std_logic lab=VSS}
 T {five units above the tap} 0 -445 0 0 0.2 0.2 {}
-T {three of L = 48 below: the pair balances at 1.25 V / 0.635 = 1.97 V of amplitude} 800 -445 0 0 0.2 0.2 {}
+T {three of L = 50 below: the pair balances at 1.25 V / 0.625 = 2.0 V of amplitude} 800 -445 0 0 0.2 0.2 {}
 C {iopin.sym} 1200 -400 0 0 {name=p12 lab=GNDCP}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 -200 0 0 {name=MA L=1 W=20 nf=2 model=nfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -68,11 +68,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 T {sink held off while disarmed} 2020 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2260 0 0 0 {name=MK L=1 W=3 nf=1 model=nfet_g5v0d10v5
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2260 0 0 0 {name=MK L=1 W=4 nf=1 model=nfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-T {x3: sink of up to six tail currents} 2300 -45 0 0 0.2 0.2 {}
+T {x4: sink of up to eight tail currents, enough at fast, hot and 2.7 V} 2300 -45 0 0 0.2 0.2 {}
 C {opin.sym} 2360 -200 0 0 {name=p17 lab=GATE}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1520 100 0 0 {name=MTS L=0.5 W=2 nf=1 model=nfet_g5v0d10v5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
