@@ -77,8 +77,9 @@ module rail #(
         return value < low ? low : (value > high ? high : value);
     endfunction
 
-    // the ceiling's sink over the Miller capacitance (V/s), the drive at which its level was
-    // measured at that level, an e-fold more or less for each CEILING_WIDTH above or below it
+    // the ceiling's sink over the Miller capacitance (V/s), set by the amplitude alone: at its
+    // level, the drive with which that level was measured; an e-fold more or less for each
+    // CEILING_WIDTH above or below it
     function automatic real sink(input real amplitude, input real drive);
         if (!armed || drive <= 0.0) return 0.0;
         return (holding ? SLOPE_HOLD : CEILING_DRIVE)
