@@ -901,3 +901,30 @@ never rising; EN low for 50 ns to 2 us with peaks at most 2.52 V; supply dips
 to 1.4 V and above at most 2.72 V; 8.9 nA from VDD when disabled at ff_hot;
 no lock-up over six seeds. The plan's text gave the LOWB sink as a quarter of
 the tail where the netlist had an eighth; both are now a sixteenth.
+
+Findings after the drawn blocks
+-------------------------------
+
+Two cases found by runs outside the rail's benches once the blocks were drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - 50 uA drawn before enable left VOUT near VSS; the amplifier's wells
+       on VAMP clamped GATE and the rail never started.
+     - no start-up from a discharged VOUT
+     - An NMOS opens the amplifier's output while HOLDB is low.
+     - loaded_start rows, duty_start
+   * - F2
+     - The armed ceiling sank 22.4 uA at 2.4 V of amplitude at ff, 2.7 V,
+       85 C, against 25 uA.
+     - own row missed at a crossing
+     - Sink mirror x4, divider 3 x 50 squares below the tap.
+     - ceiling_sink_27

@@ -389,10 +389,25 @@ phase c2_gap_ns           1.39 to 1.84 ns      at least 0.5
 limit trip_mv             55.0 to 75.7 mV      33 to 100
 limit delay_ns            14.6 to 20.0 ns      at most 30
 limit idle_ua             0.0008 to 0.0016 uA  at most 0.01
+ceiling level_v           1.759 to 1.873 V     1.7 to 1.95
+ceiling hold_v            1.884 to 1.989 V     at most 2.05
+ceiling sink_ua           29.9 to 84.6 uA      at least 25
+ceiling idle_ua           1.0e-6 to 3.1e-5 uA  at most 0.01
+supply_ok delay_ns        1.42 to 1.98 ns      at most 20
+supply_ok hold_off_ns     0 to 287 ns          at least 100
 ========================  ===================  ==================
 
+The limiter rows are those of the cell that the ceiling replaced. The ceiling
+and supply_ok rows were added later, from one run of the same file with the
+two benches on the cells of commit 9527245 (the ceiling with its sink mirror
+of 4 and its lower string of 3 x 50 squares). Before that ceiling, sink_ua
+read 22.4 uA at ff_hot_27 (see "Ceiling sink at fast, hot and 2.7 V").
+
 Every block works at every crossing, and every limit in the table holds
-there except the amplifier's gain, whose row is judged at typical alone.
+there except the amplifier's gain, whose row is judged at typical alone, and
+supply_ok's hold-off, which is 0 at ss_cold_27 and ss_cold_lowrc: at -40 C no
+device of the cell conducts at VDD = 1.0 V, as at ss_cold, where its row is
+not judged and the rail's supply_return rows hold the dip instead.
 Two figures to watch:
 
 Amplifier gain at fast and hot
@@ -719,3 +734,86 @@ CI time with the drivers extracted with resistance
   edge that the resistance slows is held by the own row driver_edge in
   ``signoff/cap_driver.toml``, extracted with resistance (4.93 ns at ss_cold
   against 5 ns).
+
+Start-up from a discharged output
+---------------------------------
+
+Amplifier wells clamped the pass gate
+  A 50 uA load that keeps drawing while EN is low, as the switch load of a
+  duty-cycled radio does, holds VOUT 5 to 19 mV above VSS at enable. prereg
+  then gives VAMP at VOUT, and the unpowered amplifier's output PMOS, whose
+  drain is GATE and whose n-well is VAMP, clamped GATE a diode drop above
+  VAMP. The hold-on's current went into that junction, so it could not raise
+  the amplitude, and VOUT stayed near VSS. The start-up bench with the load
+  drawing from before enable read VOUT - VDD = -2.637 V 15 us after enable at
+  ss_cold, with 331.6 uA from VDD (``signoff sim`` of the start-up bench at
+  ss_cold with ipre = 50 uA). No bench had reached this state, because each
+  switched its load on with EN, from a VOUT a switch drop below VDD. Fix
+  (first attempt): an NMOS of W/L = 2/0.5 in pass_stage in series with the
+  amplifier's output, its gate on HOLDB, opens the amplifier from the gate
+  while the hold-on acts. In regulation it passes the gate's 1.0 to 1.1 V with
+  VDD on its gate. In run F the rail enters the window 1.38 to 2.28 us after
+  enable with the load drawing from before enable at the three corners, and up
+  to 2.45 us at 2.7 V and 85 C, with start-up peaks of 2.509 to 2.528 V. The
+  start-up with the load switched on at enable moved by less than 0.05 us
+  (1.434, 2.192 and 1.326 us against run D's 1.469, 2.143 and 1.292 us).
+
+Model ceiling against the amplifier's full slew
+  With the amplifier no longer taking part of the hold-on's current, the
+  hold-on's ramp at ff_hot rose from 2.45 to 3.72 V/us, and the model bench
+  read start-up errors of 26.7 % at ff_hot, 13.1 % at tt and 1.9 % at ss_cold
+  (``signoff sim`` of the model bench at each corner, before the model
+  change). The model's ceiling took a fixed share of whatever drive reached
+  the gate, so it balanced the amplifier's full slew at the same amplitude as
+  the small drive near the set point where VCLK_CEILING is measured. After the
+  release it held the amplitude 0.05 to 0.1 V below the transistors, and VOUT
+  rose more slowly. A scratch start-up at ff_hot with the sink, the
+  amplifier's output and the Miller branch probed showed the sink following
+  the amplitude: 0.4 to 1.5 uA at 1.55 to 1.66 V while the amplifier gave 4.6
+  uA, where the model's share took 30 to 100 % of it. Fix: the model's sink is
+  a function of the amplitude, equal to the drive at which each level is
+  measured (SLOPE_HOLD at VCLK_HELD, CEILING_DRIVE, KI times 0.1 V, at
+  VCLK_CEILING), and grows an e-fold per CEILING_WIDTH. Run F reads 3.2, 3.3
+  and 4.2 % (tt, ss_cold, ff_hot).
+
+CI time with the loaded start-up rows
+  The rows with the load drawing from before enable add 14 start-up runs of
+  15 us (three corners, four runs at 2.7 V, six mismatch samples and the
+  duty-cycled frame). In run E (``.ci/run`` on a clean clone of 58aa645) CI
+  took 2983 s and 327 CPU-minutes on 8 cores, the start-up bench 135 of
+  them over 36 runs and the 14 new runs about 52; run D had taken 165.6
+  CPU-minutes for the checks without them. A start-up deck at tt took 167 to
+  185 s alone and 224 s on average with eight runs at once, so much of the
+  rise is the machine and its load. Saving only the measured nodes cut the
+  start-up deck's memory from 430 to 180 MB and its time alone by a tenth;
+  the same change in six other rail benches gave no gain with seven runs at
+  once and was left out. startup_peak_36 no longer repeats at ff_hot the two
+  runs of startup_peak. On 2 cores the checks would take about 170 minutes
+  at run E's CPU time, over CI's 120 (an estimate, not a run).
+
+Ceiling at the crossings
+------------------------
+
+Ceiling sink at fast, hot and 2.7 V
+  The crossing run at ff_hot_27 (ff, 85 C, 2.7 V, low R and C) gave a
+  ceiling sink of 22.4 uA at 2.4 V of amplitude against the 25 uA of
+  ceiling_sink, which the three corners never showed, since only ss_cold
+  runs at 2.7 V (25.8 uA there). The tail is half a hold-on current, drawn
+  by a PMOS whose VSG is VDD, so it falls with VDD. A sink gain of 8 in
+  place of 6 (MK W = 4 um) lowered the levels by about 25 mV, and the lower
+  string of 3 x 49 squares in place of 3 x 48 took back only 14 mV of it;
+  3 x 50 (ratio 0.625) puts them back within 5 mV. Ceiling bench
+  (``signoff sim`` of build/crossings.toml, schematic):
+
+  ==========================  ==============================  ==============================
+  Corner                      Before: level, hold, sink       After: level, hold, sink
+  ==========================  ==============================  ==============================
+  tt                          1.801 V, 1.917 V, 42.6 uA       1.803 V, 1.912 V, 56.8 uA
+  ss_cold                     1.868 V, 1.984 V, 25.8 uA       1.873 V, 1.975 V, 34.7 uA
+  ff_hot                      1.756 V, 1.887 V, 49.0 uA       1.754 V, 1.879 V, 65.1 uA
+  ff_hot_27                   1.832 V, 2.024 V, 22.4 uA       1.827 V, 1.989 V, 29.9 uA
+  ==========================  ==============================  ==============================
+
+  The own row ceiling_sink_27 keeps the case. In run F the listed misses
+  read as before or lower (supply_return_peak 2.815 V against 2.817 V,
+  stress_margin 5.457 V, idle_goal 191.6 uA).
